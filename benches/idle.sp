@@ -1,0 +1,40 @@
+Escli idle power with the reservoir at 8.5 V
+
+.include $ROOT/cells/escli_top.spice
+.include $ROOT/benches/macro_bench.spice
+
+* clock, and power-down released before the first edge
+Vclk clk_src 0 pulse(0 {vdd} 20u 5n 5n 50u 100u)
+Vpd pd_src 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
+
+* reservoir held at 8.5 V, below the upper threshold, so the macro only samples
+Vres vres_src 0 8.5
+Rres vres_src vres 1k
+Cres vres 0 10n
+Cbuf vbuf 0 100n
+
+Xb vres vbuf clk_src pd_src armed macro_bench
+
+.ic v(vbuf)=1.6
+
+.control
+set num_threads=1
+save v(vres) i(vres) v.xb.vvdd#branch v(xb.vdd) v(xb.xdut.vfl) v(xb.xdut.fire) v(xb.xdut.sample)
+tran 20n 1.32m
+* ten whole periods, each with one sample, after the first sample has settled the rail
+let pres = -v(vres_src) * i(vres)
+let pvdd = -v(xb.vdd) * i(v.xb.vvdd)
+meas tran eres integ pres from=320u to=1320u
+meas tran evdd integ pvdd from=320u to=1320u
+let power_nw = (eres + evdd) / 1m * 1e9
+let reservoir_nw = eres / 1m * 1e9
+let vdd_nw = evdd / 1m * 1e9
+let gap = v(vres) - v(xb.xdut.vfl)
+meas tran gap_start find gap at=320u
+meas tran gap_end find gap at=1320u
+let rail_drift_mv_per_period = (gap_end - gap_start) / 10 * 1e3
+meas tran fire_max_v max v(xb.xdut.fire) from=220u to=1320u
+meas tran samples_seen_v max v(xb.xdut.sample) from=220u to=1320u
+print power_nw reservoir_nw vdd_nw rail_drift_mv_per_period
+.endc
+.end

@@ -1,0 +1,109 @@
+Escli reservoir thresholds by bisection
+
+* Each trial is a fresh 3 us transient after `alter` of the reservoir source. We never
+* `reset`, because that parses the netlist again and would draw new mismatch every trial.
+
+* supplies
+Vvdd vdd_src 0 {vdd}
+Rvdd vdd_src vdd 1
+Cvdd vdd 0 100p
+Vbench vbench 0 {vdd}
+
+* sample from the bench, hold and boost low by a tie cell
+Vsample sample_src 0 pwl(0 0 200n 0 205n {vdd})
+Xsample sample_src 0 0 vbench vbench sample sky130_fd_sc_hd__buf_2
+Xtie 0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1
+
+* reference and bias
+Vref vref_src 0 0.9
+Rref vref_src vref 10k
+Ibias vbench ibias 10n
+Cibias ibias 0 1p
+
+* reservoir
+Vres vres_src 0 dc 9
+Rres vres_src vres 100
+Cres vres 0 10n
+
+* sensing path as in the macro
+Xbias vdd 0 ibias tie_low nb pb pb2 escli_bias
+Xrail vres vfl nb tie_low 0 escli_rail
+Xls_div vdd 0 vres vfl sample tie_low div_gate escli_level_shifter
+Xdiv vres div_gate tap_hi tap_lo 0 escli_divider
+Xwin vdd 0 pb vref sample win_done escli_window
+Xstrobe win_done 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
+Xref_hi vref ref_hi 0 escli_refnet_hi
+Xref_lo vref ref_lo 0 escli_refnet_lo
+Xcmp_hi vdd 0 tap_hi ref_hi strobe above_hi below_hi decided_hi escli_comparator
+Xcmp_lo vdd 0 tap_lo ref_lo strobe above_lo below_lo decided_lo escli_comparator
+Xdecided decided_hi decided_lo 0 0 vdd vdd decided sky130_fd_sc_hd__and2_1
+Cdecided decided 0 5f
+
+.control
+set num_threads=1
+save v(above_hi) v(above_lo) v(tap_hi) v(strobe) v(sample) v(vdd)
+let trials = 10
+let upper_level = vector(trials)
+let upper_out = vector(trials)
+let lower_level = vector(trials)
+let lower_out = vector(trials)
+
+* upper threshold, 8 to 10 V
+let low = 8
+let high = 10
+let k = 0
+while k < trials
+  let level = (low + high) / 2
+  alter vres_src dc = $&level
+  tran 5n 3u
+  meas tran out find v(above_hi) at=2.95u
+  meas tran supply find v(vdd) at=2.95u
+  let upper_level[k] = level
+  let upper_out[k] = out
+  if out > supply / 2
+    let high = level
+  else
+    let low = level
+  end
+  let k = k + 1
+end
+
+* lower threshold, 5 to 7 V
+let low = 5
+let high = 7
+let k = 0
+while k < trials
+  let level = (low + high) / 2
+  alter vres_src dc = $&level
+  tran 5n 3u
+  meas tran out find v(above_lo) at=2.95u
+  meas tran supply find v(vdd) at=2.95u
+  let lower_level[k] = level
+  let lower_out[k] = out
+  if out > supply / 2
+    let high = level
+  else
+    let low = level
+  end
+  let k = k + 1
+end
+
+* window and repeatability
+* The same 9 V trial is run twice; with mismatch both runs must see the same tap.
+alter vres_src dc = 9
+tran 5n 3u
+meas tran window_start when v(sample)=0.9 rise=1
+meas tran window_end when v(strobe)=0.9 rise=1
+let window_us = (window_end - window_start) * 1e6
+meas tran tap_first find v(tap_hi) at=2u
+alter vres_src dc = 9
+tran 5n 3u
+meas tran tap_second find v(tap_hi) at=2u
+let repeat_tap_uv = abs(tap_second - tap_first) * 1e6
+print window_us repeat_tap_uv
+
+setplot const
+print upper_level upper_out > upper_trials.txt
+print lower_level lower_out > lower_trials.txt
+.endc
+.end

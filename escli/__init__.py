@@ -1,0 +1,1 @@
+"""Escli measurement and netlist tools."""
