@@ -1,0 +1,55 @@
+// Escli shot sequencer
+//
+// We sample the reservoir once per clock period and fire at most one shot per period. There is no
+// fast clock, so each flop is clocked by the event it waits for. CLK toggles SAMPLE, WIN_DONE raises
+// STROBE, and the rising edge of DECIDED updates armed from both comparators and clears SAMPLE and with
+// it STROBE. The falling edge of DECIDED copies armed into FIRE, which TON_DONE, TMAX_DONE or the next
+// SAMPLE clear asynchronously.
+
+module escli_sequencer (
+    input  logic clk,
+    input  logic hold,
+    input  logic win_done,
+    input  logic decided,
+    input  logic above_hi,
+    input  logic above_lo,
+    input  logic ton_done,
+    input  logic tmax_done,
+    output logic sample,
+    output logic strobe,
+    output logic fire,
+    output logic armed
+);
+
+  logic sample_clear;
+  logic strobe_clear;
+  logic fire_clear;
+
+  assign sample_clear = hold | decided;
+  assign strobe_clear = hold | ~sample;
+  assign fire_clear   = hold | ton_done | tmax_done | sample;
+
+  // sample window
+  // A SAMPLE still high at the next edge had no decision, so the edge ends it instead.
+  always_ff @(posedge clk or posedge sample_clear)
+    if (sample_clear) sample <= 1'b0;
+    else              sample <= ~sample;
+
+  // strobe
+  always_ff @(posedge win_done or posedge strobe_clear)
+    if (strobe_clear) strobe <= 1'b0;
+    else              strobe <= sample;
+
+  // episode state
+  always_ff @(posedge decided or posedge hold)
+    if (hold) armed <= 1'b0;
+    else      armed <= (armed | above_hi) & above_lo;
+
+  // shot
+  // FIRE is clocked on the falling edge of DECIDED, when SAMPLE has already cleared and
+  // released the reset, to avoid a reset-recovery race at the rising edge.
+  always_ff @(negedge decided or posedge fire_clear)
+    if (fire_clear) fire <= 1'b0;
+    else            fire <= armed;
+
+endmodule
