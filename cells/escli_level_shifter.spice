@@ -1,0 +1,44 @@
+* Escli level shifter, VDD logic to VRES/VFL
+
+.subckt escli_level_shifter VDD VSS VRES VFL IN HOLD OUT
+
+* input gating, SET = IN and not HOLD
+XGI1 INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XGI2 INB IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.25 as=0.25 pd=2.28 ps=2.28
+XGN1 SET INB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XGN2 SET HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XGN3 GNM INB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.5 as=0.5 pd=3.96 ps=3.96
+XGN4 SET HOLD GNM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.5 as=0.5 pd=3.96 ps=3.96
+XGR1 RESET SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XGR2 RESET SET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.25 as=0.25 pd=2.28 ps=2.28
+
+* pull-downs
+* One of the two always holds VRES on its drain. At l=0.5 that leaks 5 nA at fast and
+* 70 C, at l=0.7 about 0.6 nA, and w=2 still beats the latch PMOS at 1.62 V of drive.
+XDS DS SET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.7 ad=0.6 as=0.6 pd=4.6 ps=4.6
+XDR DR RESET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.7 ad=0.6 as=0.6 pd=4.6 ps=4.6
+
+* cascodes, gate at VFL
+* Each sits in its own n-well tied to its source. Without body effect the pull reaches
+* VFL + 1 V, under the trip point of the latch at a 3.8 V gap.
+XKS DS VFL LB LB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6
+XKR DR VFL LA LA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6
+
+* latch, PMOS at VRES and NMOS in an isolated p-well at VFL
+* Most of the flip charge is the PMOS fighting the pull-down while the far node swings,
+* so the latch devices stay near minimum and the load hangs on its own inverter.
+XLP1 LA LB VRES VRES sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XLP2 LB LA VRES VRES sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XLN1 LA LB VFL VFL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XLN2 LB LA VFL VFL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
+
+* output inverter
+XOP OUT LA VRES VRES sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XON OUT LA VFL VFL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.44 ps=1.44
+
+* wire load
+CwOUT OUT VSS 4f
+CwIN IN VSS 3f
+CwHOLD HOLD VSS 3f
+CwVFL VFL VSS 3f
+.ends

@@ -1,0 +1,30 @@
+* Escli power stage
+
+.subckt escli_power_stage VRES VFL GATE LX VSS
+
+* gate buffer, PMOS at VRES and NMOS in an isolated p-well at VFL
+XB1P D1 GATE VRES VRES sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6
+XB1N D1 GATE VFL VFL sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
+* a weak pull to VFL trims the shoot-through while the switch turns on slowly at no current
+XB2P SG D1 VRES VRES sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=3 as=3 pd=21 ps=21
+XB2N SG D1 VFL VFL sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.9 as=0.9 pd=6.6 ps=6.6
+
+* switch
+* The outer gate's charge is lost into VFL every shot, so w=90 holds it to 1.12 pC at
+* slow (54 ohm at Vsg 5.1 V). The cascode returns its channel charge at turn-off, so it
+* is made as wide as the resistance needs (20 ohm at slow).
+XSW MID SG VRES VRES sky130_fd_pr__pfet_g5v0d10v5 w=90 l=0.5 ad=27 as=27 pd=181 ps=181
+
+* cascode, gate at VFL, own n-well at MID
+XCAS LX VFL MID MID sky130_fd_pr__pfet_g5v0d10v5 w=250 l=0.5 ad=75 as=75 pd=501 ps=501
+
+* freewheel, gate grounded
+* 1000 um2 of drain junction with the channel below it holds LX at -0.72 V for 2.2 mA
+* at 0 C. At l=1 its leakage at 10 V is far under that of l=0.5.
+XFW LX VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 ad=1000 as=60 pd=410 ps=401
+
+* wire load
+CwGATE GATE VSS 4f
+CwLX LX VSS 10f
+CwVFL VFL VSS 3f
+.ends
