@@ -27,7 +27,7 @@ module escli_sequencer (
 
   assign sample_clear = hold | decided;
   assign strobe_clear = hold | ~sample;
-  assign fire_clear   = hold | ton_done | tmax_done | sample;
+  assign fire_clear   = hold | ton_done | tmax_done | (sample & ~win_done);
 
   // sample window
   // A SAMPLE still high at the next edge had no decision, so the edge ends it instead.
@@ -46,8 +46,9 @@ module escli_sequencer (
     else      armed <= (armed | above_hi) & above_lo;
 
   // shot
-  // FIRE is clocked on the falling edge of DECIDED, when SAMPLE has already cleared and
-  // released the reset, to avoid a reset-recovery race at the rising edge.
+  // FIRE is clocked on the falling edge of DECIDED. Its period clear is the sample window
+  // before WIN_DONE, so it is released well before DECIDED rises and a FIRE left high by a
+  // stuck timer still ends at the next CLK rise.
   always_ff @(negedge decided or posedge fire_clear)
     if (fire_clear) fire <= 1'b0;
     else            fire <= armed;
