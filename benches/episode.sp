@@ -2,6 +2,7 @@ Escli episode from the upper to the lower threshold
 
 .include $ROOT/cells/escli_top.spice
 .include $ROOT/benches/macro_bench.spice
+.include $ROOT/benches/step_guide.spice
 
 * clock, and power-down released before the first edge
 Vclk clk_src 0 pulse(0 {vdd} 20u 5n 5n 50u 100u)
@@ -25,13 +26,15 @@ Bdone done 0 v = (v(seen) > 0.5 && v(armed) < {vdd/2}) ? 1 : 0
 
 .ic v(vres)=8.95 v(vbuf)=1.6 v(seen)=0
 
+Xguide 0 step_guide
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vres) v(vbuf) v.xb.vil#branch v(xb.xdut.fire) v(xb.clk) i(vpump) v.xb.vvdd#branch v(xb.xdut.vfl) v(armed) v(done)
 stop when v(done) > 0.5
-tran 20n 4m
+tran 100n 4m 0 1u
 let vres = v(vres)
 let vbuf = v(vbuf)
 let il = i(v.xb.vil)

@@ -3,6 +3,8 @@ Escli power-down release with the sequencer waking with FIRE high
 * The sequencer's raw FIRE is driven high from the start, as a sequencer that powers up
 * in a random state might give, until HOLD has cleared. The switch must stay off.
 
+.include $ROOT/benches/step_guide.spice
+
 * supplies
 Vvdd vdd_src 0 {vdd}
 Rvdd vdd_src vdd 1
@@ -24,8 +26,8 @@ Rres vres_src vres 100
 Cres vres 0 10n
 
 * hold, rail and switch as in the macro
-Xaon vdd 0 clk pd hold 0 0 fire_raw 0 sample strobe fire armed escli_aon
-Xbias vdd 0 ibias hold nb pb pb2 escli_bias
+Xaon vdd 0 clk pd hold 0 0 fire_raw 0 sample strobe fire armed bias_hold escli_aon
+Xbias vdd 0 ibias bias_hold nb pb pb2 escli_bias
 Xrail vres vfl nb armed 0 escli_rail
 Xls_switch vdd 0 vres vfl fire hold switch_gate escli_level_shifter
 Xpower vres vfl switch_gate lx 0 escli_power_stage
@@ -37,10 +39,12 @@ Cbuf vbuf 0 100n
 
 .ic v(vbuf)=1.6
 
+Xguide 0 step_guide
+
 .control
 set num_threads=1
 save v(hold) v(fire) i(vil) v(switch_gate)
-tran 20n 130u
+tran 100n 130u 0 1u
 let il_abs = abs(i(vil))
 meas tran il_peak max il_abs
 let hold_switch_peak_ua = il_peak * 1e6

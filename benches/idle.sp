@@ -2,6 +2,7 @@ Escli idle power with the reservoir at 8.5 V
 
 .include $ROOT/cells/escli_top.spice
 .include $ROOT/benches/macro_bench.spice
+.include $ROOT/benches/step_guide.spice
 
 * clock, and power-down released before the first edge
 Vclk clk_src 0 pulse(0 {vdd} 20u 5n 5n 50u 100u)
@@ -17,10 +18,12 @@ Xb vres vbuf clk_src pd_src armed macro_bench
 
 .ic v(vbuf)=1.6
 
+Xguide 0 step_guide
+
 .control
 set num_threads=1
 save v(vres) i(vres) v.xb.vvdd#branch v(xb.vdd) v(xb.xdut.vfl) v(xb.xdut.fire) v(xb.xdut.sample)
-tran 20n 1.32m
+tran 100n 1.32m 0 1u
 * ten whole periods, each with one sample, after the first sample has settled the rail
 let pres = -v(vres_src) * i(vres)
 let pvdd = -v(xb.vdd) * i(v.xb.vvdd)

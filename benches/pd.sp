@@ -15,10 +15,11 @@ Xb vres vbuf clk_src pd_src armed macro_bench
 
 .ic v(vbuf)=1.6
 
+
 .control
 set num_threads=1
 save i(vres) v.xb.vvdd#branch v.xb.vil#branch v(xb.xdut.switch_gate) v(vres)
-tran 20n 320u
+tran 100n 320u 0 1u
 * two whole periods after the first edge has passed
 meas tran ires avg i(vres) from=120u to=320u
 meas tran ivdd avg i(v.xb.vvdd) from=120u to=320u

@@ -5,12 +5,13 @@
 .subckt shot_harness VDD VBENCH VRES LX VREF IBIAS CLK PD WIN_DONE WIN_IN TON_DONE TON_IN FIRE SWITCH_GATE VFL
 
 * bias, rail and sequencer supply
-Xbias VDD 0 IBIAS HOLD NB PB PB2 escli_bias
+Xbias VDD 0 IBIAS BIAS_HOLD NB PB PB2 escli_bias
 Xrail VRES VFL NB ARMED_ISO 0 escli_rail
 Xheader VDD VDDL PD escli_header
 
 * hold, isolation and sequencer
-Xaon VDD 0 CLK PD HOLD SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW SAMPLE STROBE FIRE ARMED_ISO escli_aon
+Xaon VDD 0 CLK PD HOLD SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW SAMPLE STROBE FIRE ARMED_ISO BIAS_HOLD
++ escli_aon
 Xlogic VDDL 0 CLK HOLD WIN_IN DECIDED ABOVE ABOVE TON_IN TMAX_DONE
 + SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW escli_logic
 

@@ -10,7 +10,7 @@ Cvdd vdd 0 100p
 Vbench vbench 0 {vdd}
 
 * sample from the bench, hold and boost low by a tie cell
-Vsample sample_src 0 pwl(0 0 200n 0 205n {vdd})
+Vsample sample_src 0 pwl(0 0 100n 0 105n {vdd})
 Xsample sample_src 0 0 vbench vbench sample sky130_fd_sc_hd__buf_2
 Xtie 0 0 vdd vdd tie_high tie_low sky130_fd_sc_hd__conb_1
 
@@ -32,8 +32,8 @@ Xls_div vdd 0 vres vfl sample tie_low div_gate escli_level_shifter
 Xdiv vres div_gate tap_hi tap_lo 0 escli_divider
 Xwin vdd 0 pb vref sample win_done escli_window
 Xstrobe win_done 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
-Xref_hi vref ref_hi 0 escli_refnet_hi
-Xref_lo vref ref_lo 0 escli_refnet_lo
+Xref_hi vref ref_hi 0 escli_refnet units=1.8
+Xref_lo vref ref_lo 0 escli_refnet units=2.55
 Xcmp_hi vdd 0 tap_hi ref_hi strobe above_hi below_hi decided_hi escli_comparator
 Xcmp_lo vdd 0 tap_lo ref_lo strobe above_lo below_lo decided_lo escli_comparator
 Xdecided decided_hi decided_lo 0 0 vdd vdd decided sky130_fd_sc_hd__and2_1
@@ -42,24 +42,35 @@ Cdecided decided 0 5f
 .control
 set num_threads=1
 save v(above_hi) v(above_lo) v(tap_hi) v(strobe) v(sample) v(vdd)
-let trials = 10
+
+* Each search spans its 5% band widened by half, so a threshold outside the band still
+* brackets; seven trials resolve 11 mV, well under the mismatch spread.
+let trials = 7
 let upper_level = vector(trials)
 let upper_out = vector(trials)
 let lower_level = vector(trials)
 let lower_out = vector(trials)
+let kept = vector(3)
 
-* upper threshold, 8 to 10 V
-let low = 8
-let high = 10
+* upper threshold
+let low = 8.3
+let high = 9.7
 let k = 0
 while k < trials
   let level = (low + high) / 2
-  alter vres_src dc = $&level
-  tran 5n 3u
-  meas tran out find v(above_hi) at=2.95u
-  meas tran supply find v(vdd) at=2.95u
+  alter vres dc = $&level
+  tran 5n 2.7u 0 100n
+  meas tran out find v(above_hi) at=2.65u
+  meas tran supply find v(vdd) at=2.65u
   let upper_level[k] = level
   let upper_out[k] = out
+  if k = 0
+    meas tran tap find v(tap_hi) at=2u
+    meas tran window_start when v(sample)=0.9 rise=1
+    meas tran window_end when v(strobe)=0.9 rise=1
+    let kept[0] = tap
+    let kept[1] = (window_end - window_start) * 1e6
+  end
   if out > supply / 2
     let high = level
   else
@@ -68,16 +79,16 @@ while k < trials
   let k = k + 1
 end
 
-* lower threshold, 5 to 7 V
-let low = 5
-let high = 7
+* lower threshold
+let low = 5.4
+let high = 6.6
 let k = 0
 while k < trials
   let level = (low + high) / 2
-  alter vres_src dc = $&level
-  tran 5n 3u
-  meas tran out find v(above_lo) at=2.95u
-  meas tran supply find v(vdd) at=2.95u
+  alter vres dc = $&level
+  tran 5n 2.7u 0 100n
+  meas tran out find v(above_lo) at=2.65u
+  meas tran supply find v(vdd) at=2.65u
   let lower_level[k] = level
   let lower_out[k] = out
   if out > supply / 2
@@ -88,21 +99,17 @@ while k < trials
   let k = k + 1
 end
 
-* window and repeatability
-* The same 9 V trial is run twice; with mismatch both runs must see the same tap.
-alter vres_src dc = 9
-tran 5n 3u
-meas tran window_start when v(sample)=0.9 rise=1
-meas tran window_end when v(strobe)=0.9 rise=1
-let window_us = (window_end - window_start) * 1e6
-meas tran tap_first find v(tap_hi) at=2u
-alter vres_src dc = 9
-tran 5n 3u
-meas tran tap_second find v(tap_hi) at=2u
-let repeat_tap_uv = abs(tap_second - tap_first) * 1e6
-print window_us repeat_tap_uv
+* repeatability
+* The first 9 V trial is run again; with mismatch it must see the same tap.
+alter vres dc = 9
+tran 5n 2.7u 0 100n
+meas tran tap find v(tap_hi) at=2u
+let kept[2] = tap
 
 setplot const
+let window_us = kept[1]
+let repeat_tap_uv = abs(kept[2] - kept[0]) * 1e6
+print window_us repeat_tap_uv
 print upper_level upper_out > upper_trials.txt
 print lower_level lower_out > lower_trials.txt
 .endc

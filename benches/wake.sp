@@ -2,6 +2,7 @@ Escli wake from power-down with the reservoir at 10 V
 
 .include $ROOT/cells/escli_top.spice
 .include $ROOT/benches/macro_bench.spice
+.include $ROOT/benches/step_guide.spice
 
 * clock, and power-down released 1 us after an edge
 Vclk clk_src 0 pulse(0 {vdd} 20u 5n 5n 50u 100u)
@@ -16,10 +17,12 @@ Xb vres vbuf clk_src pd_src armed macro_bench
 
 .ic v(vres)=10 v(vbuf)=1.6
 
+Xguide 0 step_guide
+
 .control
 set num_threads=1
 * Every node is kept, because the post script reads the terminals of every 5 V device.
-tran 20n 450u
+tran 100n 450u 0 1u
 write wake.raw
 meas tran peak max i(v.xb.vil)
 let peak_ma = peak * 1e3

@@ -3,12 +3,13 @@
 .subckt escli_top VDD VSS VRES LX CLK VREF IBIAS PD ARMED
 
 * bias, floating rail and sequencer supply
-Xbias VDD VSS IBIAS HOLD NB PB PB2 escli_bias
+Xbias VDD VSS IBIAS BIAS_HOLD NB PB PB2 escli_bias
 Xrail VRES VFL NB ARMED_ISO VSS escli_rail
 Xheader VDD VDDL PD escli_header
 
 * always-on hold and isolation, sequencer
-Xaon VDD VSS CLK PD HOLD SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW SAMPLE STROBE FIRE ARMED_ISO escli_aon
+Xaon VDD VSS CLK PD HOLD SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW SAMPLE STROBE FIRE ARMED_ISO BIAS_HOLD
++ escli_aon
 Xlogic VDDL VSS CLK HOLD WIN_DONE DECIDED ABOVE_HI ABOVE_LO TON_DONE TMAX_DONE
 + SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW escli_logic
 
@@ -19,8 +20,8 @@ Xwin VDD VSS PB VREF SAMPLE WIN_DONE escli_window
 
 * window comparator
 * Each reference network copies its tap's source impedance, so kickback is common mode.
-Xref_hi VREF REF_HI VSS escli_refnet_hi
-Xref_lo VREF REF_LO VSS escli_refnet_lo
+Xref_hi VREF REF_HI VSS escli_refnet units=1.8
+Xref_lo VREF REF_LO VSS escli_refnet units=2.55
 Xcmp_hi VDD VSS TAP_HI REF_HI STROBE ABOVE_HI BELOW_HI DECIDED_HI escli_comparator
 Xcmp_lo VDD VSS TAP_LO REF_LO STROBE ABOVE_LO BELOW_LO DECIDED_LO escli_comparator
 Xdecided DECIDED_HI DECIDED_LO VSS VSS VDD VDD DECIDED sky130_fd_sc_hd__and2_1

@@ -1,9 +1,11 @@
 // Escli always-on hold and isolation
 //
-// PD sets the three hold flops asynchronously. After PD falls a zero walks through them on alternate
-// clock edges (rise, fall, rise), so HOLD clears on the second CLK rise after PD falls whatever the
-// clock's level at release, and the sequencer's supply has settled for a whole period before it leaves
-// reset. While HOLD is high every enable leaving the sequencer is forced low.
+// PD sets the four hold flops asynchronously. After PD falls a zero walks through them on alternate
+// clock edges (rise, fall, rise, fall), so HOLD clears on the CLK fall after the second rise whatever
+// the clock's level at release. The sequencer's supply has then been up for over a period, and it
+// leaves reset half a period away from the rise on which it first samples. BIAS_HOLD is the first
+// flop, so the nanoamp bias lines start two periods before that first sample. While HOLD is high every
+// enable leaving the sequencer is forced low.
 
 module escli_aon (
     input  logic clk,
@@ -16,11 +18,13 @@ module escli_aon (
     output logic sample,
     output logic strobe,
     output logic fire,
-    output logic armed
+    output logic armed,
+    output logic bias_hold
 );
 
   logic hold_first;
-  logic hold_middle;
+  logic hold_second;
+  logic hold_third;
 
   // hold chain
   // Neighbouring flops take opposite clock edges, so none samples a neighbour as it changes.
@@ -29,12 +33,18 @@ module escli_aon (
     else    hold_first <= 1'b0;
 
   always_ff @(negedge clk or posedge pd)
-    if (pd) hold_middle <= 1'b1;
-    else    hold_middle <= hold_first;
+    if (pd) hold_second <= 1'b1;
+    else    hold_second <= hold_first;
 
   always_ff @(posedge clk or posedge pd)
+    if (pd) hold_third <= 1'b1;
+    else    hold_third <= hold_second;
+
+  always_ff @(negedge clk or posedge pd)
     if (pd) hold <= 1'b1;
-    else    hold <= hold_middle;
+    else    hold <= hold_third;
+
+  assign bias_hold = hold_first;
 
   // isolation
   assign sample = sample_raw & ~hold;

@@ -305,7 +305,8 @@ module tb_escli;
       end
   endtask
 
-  // power-down release: HOLD falls on the second rise, the first SAMPLE comes on the third
+  // power-down release: HOLD falls on the clock fall after the second rise, the first SAMPLE
+  // comes on the third rise
   task automatic release_power_down();
     real rises[3];
     real first_sample;
@@ -317,9 +318,13 @@ module tb_escli;
       @(posedge clk);
       rises[rise] = $realtime;
       #(Settle);
-      if (rise == 0 && hold !== 1'b1) fail("HOLD released on the first clock rise after PD");
-      if (rise == 1 && hold !== 1'b0) fail("HOLD still high after the second clock rise after PD");
+      if (rise < 2 && hold !== 1'b1) fail("HOLD released before the fall after the second clock rise after PD");
       if (rise < 2 && sample !== 1'b0) fail("SAMPLE before the third clock rise after PD");
+      if (rise == 1) begin
+        @(negedge clk);
+        #(Settle);
+        if (hold !== 1'b0) fail("HOLD still high after the fall that follows the second clock rise after PD");
+      end
     end
     if (sample !== 1'b1) fail("no SAMPLE on the third clock rise after PD");
     check_known("after release");
