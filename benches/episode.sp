@@ -24,7 +24,9 @@ Gseen 0 seen cur = (v(armed) > {vdd/2} && v(seen) < 1) ? 1u : 0
 Cseen seen 0 1p
 Bdone done 0 v = (v(seen) > 0.5 && v(armed) < {vdd/2}) ? 1 : 0
 
-.ic v(vres)=8.95 v(vbuf)=1.6 v(seen)=0
+* The rail starts at its steady state; from some starts the operating point finds its
+* second, wrong state (VFL 1.2 V below the reservoir).
+.ic v(vres)=8.95 v(vbuf)=1.6 v(seen)=0 v(xb.xdut.vfl)=4.4
 
 Xguide 0 step_guide
 

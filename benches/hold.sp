@@ -11,12 +11,12 @@ Rvdd vdd_src vdd 1
 Cvdd vdd 0 100p
 Vbench vbench 0 {vdd}
 
-* power-down released after 5 us, clock edges at 20 and 120 us
+* power-down released after 5 us; the hold clears on the clock fall after the second rise
 Vpd pd_src 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
 Xpd pd_src 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
 Vclk clk_src 0 pulse(0 {vdd} 20u 5n 5n 50u 100u)
 Xclk clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__buf_2
-Vfire fire_src 0 pwl(0 {vdd} 119u {vdd} 119.005u 0)
+Vfire fire_src 0 pwl(0 {vdd} 169u {vdd} 169.005u 0)
 Xfire fire_src 0 0 vbench vbench fire_raw sky130_fd_sc_hd__buf_2
 Ibias vbench ibias 10n
 
@@ -44,11 +44,11 @@ Xguide 0 step_guide
 .control
 set num_threads=1
 save v(hold) v(fire) i(vil) v(switch_gate)
-tran 100n 130u 0 1u
+tran 100n 200u 0 1u
 let il_abs = abs(i(vil))
 meas tran il_peak max il_abs
 let hold_switch_peak_ua = il_peak * 1e6
-meas tran hold_fire_max_v max v(fire) from=0 to=118u
+meas tran hold_fire_max_v max v(fire) from=0 to=168u
 meas tran hold_release when v(hold)=0.9 fall=1
 let hold_release_us = hold_release * 1e6
 print hold_switch_peak_ua hold_release_us

@@ -16,28 +16,30 @@ Cbuf vbuf 0 100n
 
 Xb vres vbuf clk_src pd_src armed macro_bench
 
-.ic v(vbuf)=1.6
+* rail at its steady state
+.ic v(vbuf)=1.6 v(xb.xdut.vfl)=3.95
 
 Xguide 0 step_guide
 
 .control
 set num_threads=1
-save v(vres) i(vres) v.xb.vvdd#branch v(xb.vdd) v(xb.xdut.vfl) v(xb.xdut.fire) v(xb.xdut.sample)
-tran 100n 1.32m 0 1u
-* ten whole periods, each with one sample, after the first sample has settled the rail
+save v(vres) v(vres_src) i(vres) v.xb.vvdd#branch v(xb.vdd) v(xb.xdut.vfl) v(xb.xdut.fire) v(xb.xdut.sample)
+tran 100n 420u 0 1u
+* two whole periods, each with one sample, from the first sample on; the rail's drift
+* over longer runs is held by the rail_budget bench
 let pres = -v(vres_src) * i(vres)
 let pvdd = -v(xb.vdd) * i(v.xb.vvdd)
-meas tran eres integ pres from=320u to=1320u
-meas tran evdd integ pvdd from=320u to=1320u
-let power_nw = (eres + evdd) / 1m * 1e9
-let reservoir_nw = eres / 1m * 1e9
-let vdd_nw = evdd / 1m * 1e9
+meas tran eres integ pres from=219u to=419u
+meas tran evdd integ pvdd from=219u to=419u
+let power_nw = (eres + evdd) / 200u * 1e9
+let reservoir_nw = eres / 200u * 1e9
+let vdd_nw = evdd / 200u * 1e9
 let gap = v(vres) - v(xb.xdut.vfl)
-meas tran gap_start find gap at=320u
-meas tran gap_end find gap at=1320u
-let rail_drift_mv_per_period = (gap_end - gap_start) / 10 * 1e3
-meas tran fire_max_v max v(xb.xdut.fire) from=220u to=1320u
-meas tran samples_seen_v max v(xb.xdut.sample) from=220u to=1320u
+meas tran gap_start find gap at=220u
+meas tran gap_end find gap at=419u
+let rail_drift_mv_per_period = (gap_end - gap_start) / 2 * 1e3
+meas tran fire_max_v max v(xb.xdut.fire) from=170u to=419u
+meas tran samples_seen_v max v(xb.xdut.sample) from=170u to=419u
 print power_nw reservoir_nw vdd_nw rail_drift_mv_per_period
 .endc
 .end

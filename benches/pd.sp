@@ -13,7 +13,8 @@ Cbuf vbuf 0 100n
 
 Xb vres vbuf clk_src pd_src armed macro_bench
 
-.ic v(vbuf)=1.6
+* rail at its steady state
+.ic v(vbuf)=1.6 v(xb.xdut.vfl)=5.45
 
 
 .control
@@ -26,7 +27,8 @@ meas tran ivdd avg i(v.xb.vvdd) from=120u to=320u
 let ires_na = -ires * 1e9
 let ivdd_na = -ivdd * 1e9
 let il_abs = abs(i(v.xb.vil))
-meas tran il_peak max il_abs
+* The first 10 us hold the operating point's hand-over to the transient.
+meas tran il_peak max il_abs from=10u to=320u
 let switch_peak_ua = il_peak * 1e6
 meas tran gate_min_v min v(xb.xdut.switch_gate)
 print ires_na ivdd_na switch_peak_ua

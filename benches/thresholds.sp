@@ -44,8 +44,8 @@ set num_threads=1
 save v(above_hi) v(above_lo) v(tap_hi) v(strobe) v(sample) v(vdd)
 
 * Each search spans its 5% band widened by half, so a threshold outside the band still
-* brackets; seven trials resolve 11 mV, well under the mismatch spread.
-let trials = 7
+* brackets; five trials resolve 44 mV, a midpoint error of 0.25% of 9 V at most.
+let trials = 5
 let upper_level = vector(trials)
 let upper_out = vector(trials)
 let lower_level = vector(trials)

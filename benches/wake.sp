@@ -15,7 +15,8 @@ Cbuf vbuf 0 100n
 
 Xb vres vbuf clk_src pd_src armed macro_bench
 
-.ic v(vres)=10 v(vbuf)=1.6
+* rail at its steady state
+.ic v(vres)=10 v(vbuf)=1.6 v(xb.xdut.vfl)=5.45
 
 Xguide 0 step_guide
 

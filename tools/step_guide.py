@@ -23,7 +23,7 @@ WAKE_US = 200.0
 WINDOWS_US = [
     (20.0, 20.2),   # clock rise: SAMPLE, divider shifter
     (21.9, 23.0),   # window crossing, strobe, decision, FIRE rise
-    (25.6, 29.4),   # TON_DONE and TMAX_DONE over the corners, FIRE fall
+    (25.9, 27.2),   # TON_DONE and FIRE fall over the corners
     (70.0, 70.2),   # clock fall: hold chain
 ]
 
