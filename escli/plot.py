@@ -23,7 +23,7 @@ def plot_episode(data_path, image_path, title="Escli episode, typical corner, sc
     voltages.plot(time_ms, columns["vres"], label="reservoir")
     voltages.plot(time_ms, columns["vbuf"], label="buffer")
     voltages.set_ylabel("V")
-    voltages.legend(loc="center right")
+    voltages.legend(loc="center left")
     voltages.grid(alpha=0.3)
     current.plot(time_ms, [i * 1e3 for i in columns["il"]], color="tab:red")
     current.set_ylabel("inductor mA")

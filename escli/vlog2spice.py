@@ -108,11 +108,14 @@ class Parser:
             raise ConversionError(f"{self.source}:{token.line}: expected '{text}', found '{token.text}'")
         return token
 
-    def name(self):
+    def expect_kind(self, kind, what):
         token = self.next()
-        if token.kind != "name":
-            raise ConversionError(f"{self.source}:{token.line}: expected a name, found '{token.text}'")
+        if token.kind != kind:
+            raise ConversionError(f"{self.source}:{token.line}: expected {what}, found '{token.text}'")
         return token.text
+
+    def name(self):
+        return self.expect_kind("name", "a name")
 
     def modules(self):
         found = {}
@@ -195,10 +198,7 @@ class Parser:
         self.expect(";")
 
     def expect_number(self):
-        token = self.next()
-        if token.kind != "number":
-            raise ConversionError(f"{self.source}:{token.line}: expected a number, found '{token.text}'")
-        return token.text
+        return self.expect_kind("number", "a number")
 
     def expression(self):
         token = self.next()

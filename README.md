@@ -39,7 +39,35 @@ We build on the multiple energy-shot transfer (Smart power management silicon in
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one `signoff run signoff/escli.toml` on the schematic (no layout is drawn yet), at the tt, slow and fast corners of the specification, with the bench named beside each row. The worst corner is shown; `signoff/pending` lists every row not met.
+
+| Row | Limit | Bench | Figure | Met |
+|---|---|---|---|---|
+| Reservoir after one episode, typical | 5.4 to 6.3 V | episode, tt | 5.85 V | yes |
+| Reservoir after one episode, every corner | 5.4 to 6.3 V | episode | 5.85 to 5.94 V | yes |
+| Shots per episode | 4 to 20 | episode | 9 (slow) to 15 (fast), 11 at tt | yes |
+| Efficiency, controller energy included | at least 55% (stretch 70% at tt) | episode | 78.7% (slow), 79.8% at tt | yes |
+| Shots started by one clock edge | at most 1 | episode | 1 | yes |
+| Shots started below 5.7 V | 0 | episode | 0 | yes |
+| First-shot peak, 9 V into 1.6 V | 1.5 to 2.5 mA | shot | 1.62 (fast) to 2.06 mA (slow), 1.91 at tt | yes |
+| Idle power at 8.5 V, typical | at most 300 nW (stretch 150) | idle, tt | 192.5 nW | yes (stretch no) |
+| Upper threshold | 8.55 to 9.45 V | thresholds | 9.02 to 9.24 V | yes |
+| Lower threshold | 5.7 to 6.3 V | thresholds | 5.98 to 6.54 V (fast) | no |
+| Thresholds at three sigma of mismatch | as above | thresholds, 30 samples at each corner | 15 of 90 samples gave no value | no |
+| Wake delay from PD release | at most 4 cycles | wake | 2.01 to 3.01 | yes |
+| Largest g5v0d10v5 gate-source voltage | at most 5.5 V | wake | 5.05 V | yes |
+| Switch current in power-down | at most 1 uA | pd | 1.96 uA (tt) | no |
+| Power-down current from VDD, fast, 70 C | at most 20 nA | pd, fast | 3.79 nA | yes |
+| Power-down current from the reservoir, fast, 70 C | at most 20 nA | pd, fast | 5.70 nA | yes |
+| Sequencer bench and reset test | 0 failures, 0 unknown outputs | logic (Icarus) | 0 and 0 | yes |
+| Model against transistors | at most 10% | model | not built | no |
+| Flow violations and slack | 0, and at least 0 ns | flow | not built | no |
+
+The design-review rows of the project's own are in `doc/design_review.rst`; all but `stage_vgs` (5.51 V at slow against 5.5 V) and `hold_switch_off` are met. The planted fault that scales the on-time capacitor by 1.3 is caught by the first-shot peak row at slow (2.501 mA), with little margin.
+
+![Typical episode](doc/episode_tt.png)
+
+The plot is the episode bench at tt on the schematic, drawn by `make episode`.
 
 ## Tools and set-up
 

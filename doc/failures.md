@@ -64,3 +64,11 @@ The thresholds bench read 8.37 V for the upper threshold at 100 ns steps and 9.4
 
 ### First episode took 18 CPU-minutes
 `tran 20n 4m` caps the step at 20 ns for the whole run. The whole-macro benches now give the maximum step explicitly and rely on the step guide where the macro acts (episode bench, tt).
+
+## Whole macro
+
+### Rail collapsed to a 1.2 V gap in the episode
+From an 8.95 V start the operating point put VFL 7.67 V high, 1.24 V below the reservoir, and the rail stayed there through the run, so the one shot reached 0.21 mA. From 9.0 V it finds the intended 4.5 V gap. The rail has a second stable state. The benches now start the rail at its steady state by .ic, as the plan has them do, and the second state stays open as a start-up fault (episode bench, tt, and an operating-point deck in the integration work folder).
+
+### Two microamps of inductor current in power-down
+The pd and hold benches read 2.0 uA of inductor current at tt and slow while the reservoir supplies 4.7 nA, so the current is not the switch's. Its path from LX is not found yet, and both rows stay open (pd and hold benches).
