@@ -66,14 +66,13 @@ def wake_figures(folder, vdd, root):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m escli.post")
-    parser.add_argument("bench", choices=["episode", "thresholds", "wake", "stress"])
+    parser.add_argument("bench", choices=["episode", "thresholds", "wake"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--root", default=os.getcwd())
     parser.add_argument("--cres", type=float, default=10e-9)
     parser.add_argument("--cbuf", type=float, default=100e-9)
     parser.add_argument("--low-limit", type=float, default=5.7)
-    parser.add_argument("--raw", default="run.raw")
     args = parser.parse_args(argv)
     if not args.dir:
         parser.error("no run folder: set SIGNOFF_DIR or give --dir")
@@ -86,11 +85,8 @@ def main(argv=None):
             figures = episode_figures(args.dir, vdd, args.cres, args.cbuf, args.low_limit)
         elif args.bench == "thresholds":
             figures = threshold_figures(args.dir, vdd)
-        elif args.bench == "wake":
-            figures = wake_figures(args.dir, vdd, args.root)
         else:
-            vectors = spicedata.read_raw(os.path.join(args.dir, args.raw))
-            figures = stress_figures(args.dir, vectors, args.root)
+            figures = wake_figures(args.dir, vdd, args.root)
     except (spicedata.DataError, SignalError, thresholds.TrialError, stress.NetlistError) as error:
         print(f"escli.post {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -65,10 +65,3 @@ def integral(time, values, start, stop):
 def product(first, second):
     return [a * b for a, b in zip(first, second)]
 
-
-def maximum_between(time, values, start, stop):
-    """Largest value from start to stop, the ends interpolated."""
-    check_waveform(time, values)
-    inside = [v for t, v in zip(time, values) if start <= t <= stop]
-    inside += [value_at(time, values, start), value_at(time, values, stop)]
-    return max(inside)

@@ -117,6 +117,13 @@ class Parser:
     def name(self):
         return self.expect_kind("name", "a name")
 
+    def comma_separated(self, read_item):
+        while True:
+            read_item()
+            if self.peek().text != ",":
+                return
+            self.next()
+
     def modules(self):
         found = {}
         while self.peek().kind != "end":
@@ -138,12 +145,7 @@ class Parser:
             raise ConversionError(f"{self.where()}: parameterised module {name} is not a gate-level netlist")
         self.expect("(")
         if self.peek().text != ")":
-            while True:
-                ports.append(self.name())
-                if self.peek().text == ",":
-                    self.next()
-                    continue
-                break
+            self.comma_separated(lambda: ports.append(self.name()))
         self.expect(")")
         self.expect(";")
         module = Module(name, ports)
@@ -179,7 +181,8 @@ class Parser:
             low = int(self.expect_number())
             self.expect("]")
             width = abs(high - low) + 1
-        while True:
+
+        def declare():
             name = self.name()
             if keyword == "wire":
                 module.wires.add(name)
@@ -191,10 +194,8 @@ class Parser:
             if previous is not None and previous != width:
                 raise ConversionError(f"{self.where()}: {name} declared with two widths")
             module.widths[name] = width
-            if self.peek().text == ",":
-                self.next()
-                continue
-            break
+
+        self.comma_separated(declare)
         self.expect(";")
 
     def expect_number(self):
@@ -234,25 +235,24 @@ class Parser:
         name = self.name()
         self.expect("(")
         pins = {}
+
+        def connect():
+            if self.peek().text != ".":
+                raise ConversionError(f"{self.where()}: instance {name} must connect pins by name")
+            self.next()
+            pin = self.name()
+            self.expect("(")
+            if self.peek().text == ")":
+                connection = None
+            else:
+                connection = self.expression()
+            self.expect(")")
+            if pin in pins:
+                raise ConversionError(f"{self.where()}: pin {pin} of {name} connected twice")
+            pins[pin] = connection
+
         if self.peek().text != ")":
-            while True:
-                if self.peek().text != ".":
-                    raise ConversionError(f"{self.where()}: instance {name} must connect pins by name")
-                self.next()
-                pin = self.name()
-                self.expect("(")
-                if self.peek().text == ")":
-                    connection = None
-                else:
-                    connection = self.expression()
-                self.expect(")")
-                if pin in pins:
-                    raise ConversionError(f"{self.where()}: pin {pin} of {name} connected twice")
-                pins[pin] = connection
-                if self.peek().text == ",":
-                    self.next()
-                    continue
-                break
+            self.comma_separated(connect)
         self.expect(")")
         self.expect(";")
         module.instances.append(Instance(cell_token.text, name, pins, cell_token.line))
