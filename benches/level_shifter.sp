@@ -5,7 +5,7 @@ Vvdd vdd_src 0 {vdd}
 Rvdd vdd_src vdd 1
 Cvdd vdd 0 100p
 Inb 0 nb 10n
-Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cnb nb 0 50f
 
 * logic inputs through kit buffers
@@ -20,13 +20,13 @@ Xbarm arm_src 0 0 vdd vdd armed sky130_fd_sc_hd__buf_2
 .subckt hvcase vdd nb in hold armed vres_src vres vres_div vfl div_out ps_gate
 Rres vres_src vres 100
 Cres vres 0 10n
-Xrail vres vfl nb armed 0 escli_rail
-Xdiv vdd 0 vres_div vfl in hold div_out escli_level_shifter
+Xrail vres vfl nb armed 0 rail_ok escli_rail
+Xdiv vdd 0 vres_div vfl in hold div_out rail_ok escli_level_shifter
 * divider switch gate, about 10 fF
 Xsw sw_d div_out vres vres sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
 Rsw sw_d 0 1meg
-Xps vdd 0 vres vfl in hold ps_gate escli_level_shifter
-Xstage vres vfl ps_gate lx 0 escli_power_stage
+Xps vdd 0 vres vfl in hold ps_gate rail_ok escli_level_shifter
+Xstage vres vfl ps_gate lx 0 rail_ok escli_power_stage
 Rlx lx 0 100k
 .ends
 

@@ -5,7 +5,7 @@ Vvdd vdd_src 0 {vdd}
 Rvdd vdd_src vdd 1
 Cvdd vdd 0 100p
 Inb 0 nb 10n
-Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cnb nb 0 50f
 
 * reservoir, 10 nF at 10 V
@@ -22,10 +22,10 @@ Varm arm_src 0 {vdd}
 Xbarm arm_src 0 0 vdd vdd armed sky130_fd_sc_hd__buf_2
 
 * rail, shifter and stage; Vfm carries every charge the shifter and stage put into VFL
-Xrail vres vfl_rail nb armed 0 escli_rail
+Xrail vres vfl_rail nb armed 0 rail_ok escli_rail
 Vfm vfl_rail vfl 0
-Xls vdd 0 vres vfl fire hold gate escli_level_shifter
-Xps vres vfl gate lx 0 escli_power_stage
+Xls vdd 0 vres vfl fire hold gate rail_ok escli_level_shifter
+Xps vres vfl gate lx 0 rail_ok escli_power_stage
 
 * inductor and buffer
 Lout lx lxr 15m
@@ -38,7 +38,8 @@ Cbuf buf 0 100n
 .options method=gear
 .control
 set num_threads=1
-save gate lx vfl vres xls.dr xls.ds xls.la xls.lb xls.reset xls.set xps.d1 xps.mid xps.sg i(lout) i(vfm) v(fire)
+save gate lx vfl vres rail_ok xls.dr xls.ds xls.la xls.lb xls.reset xls.set xls.cut xps.d1 xps.mid xps.sg
++ xps.nw xps.cut xps.guard i(lout) i(vfm) v(fire)
 tran 2n 24u 0 5n
 
 * peak and switch resistance at the peak
@@ -80,8 +81,8 @@ end
 if vds > worst_vds
   let worst_vds = vds
 end
-let vgs = vecmax(abs(v(xps.d1)-v(vres)))
-let vds = vecmax(abs(v(xps.sg)-v(vres)))
+let vgs = vecmax(abs(v(xps.d1)-v(xps.nw)))
+let vds = vecmax(abs(v(xps.sg)-v(xps.nw)))
 echo ps XB2P vgs $&vgs vds $&vds
 if vgs > worst_vgs
   let worst_vgs = vgs
@@ -89,9 +90,63 @@ end
 if vds > worst_vds
   let worst_vds = vds
 end
-let vgs = vecmax(abs(v(xps.d1)-v(vfl)))
-let vds = vecmax(abs(v(xps.sg)-v(vfl)))
+let vgs = vecmax(abs(v(xps.d1)-v(xps.cut)))
+let vds = vecmax(abs(v(xps.sg)-v(xps.cut)))
 echo ps XB2N vgs $&vgs vds $&vds
+if vgs > worst_vgs
+  let worst_vgs = vgs
+end
+if vds > worst_vds
+  let worst_vds = vds
+end
+let vgs = vecmax(abs(v(rail_ok)-v(vfl)))
+let vds = vecmax(abs(v(xps.cut)-v(vfl)))
+echo ps XB2S vgs $&vgs vds $&vds
+if vgs > worst_vgs
+  let worst_vgs = vgs
+end
+if vds > worst_vds
+  let worst_vds = vds
+end
+let vgs = vecmax(abs(v(xps.mid)-v(xps.guard)))
+let vds = vecmax(abs(v(xps.guard)-v(vfl)))
+echo ps XG1 vgs $&vgs vds $&vds
+if vgs > worst_vgs
+  let worst_vgs = vgs
+end
+if vds > worst_vds
+  let worst_vds = vds
+end
+let vgs = vecmax(abs(v(vfl)-v(xps.mid)))
+let vds = vecmax(abs(v(xps.guard)-v(vfl)))
+echo ps XG2 vgs $&vgs vds $&vds
+if vgs > worst_vgs
+  let worst_vgs = vgs
+end
+if vds > worst_vds
+  let worst_vds = vds
+end
+let vgs = vecmax(abs(v(xps.guard)-v(vres)))
+let vds = vecmax(abs(v(xps.nw)-v(vres)))
+echo ps XW1 vgs $&vgs vds $&vds
+if vgs > worst_vgs
+  let worst_vgs = vgs
+end
+if vds > worst_vds
+  let worst_vds = vds
+end
+let vgs = vecmax(abs(v(vres)-v(xps.guard)))
+let vds = vecmax(abs(v(xps.nw)-v(xps.guard)))
+echo ps XW2 vgs $&vgs vds $&vds
+if vgs > worst_vgs
+  let worst_vgs = vgs
+end
+if vds > worst_vds
+  let worst_vds = vds
+end
+let vgs = vecmax(abs(v(xps.sg)-v(vres)))
+let vds = vecmax(abs(v(xps.nw)-v(vres)))
+echo ps XW3 vgs $&vgs vds $&vds
 if vgs > worst_vgs
   let worst_vgs = vgs
 end
@@ -179,8 +234,8 @@ end
 if vds > worst_vds
   let worst_vds = vds
 end
-let vgs = vecmax(abs(v(xls.la)-v(vfl)))
-let vds = vecmax(abs(v(xls.lb)-v(vfl)))
+let vgs = vecmax(abs(v(xls.la)-v(xls.cut)))
+let vds = vecmax(abs(v(xls.lb)-v(xls.cut)))
 echo ls XLN2 vgs $&vgs vds $&vds
 if vgs > worst_vgs
   let worst_vgs = vgs
@@ -197,9 +252,18 @@ end
 if vds > worst_vds
   let worst_vds = vds
 end
-let vgs = vecmax(abs(v(xls.la)-v(vfl)))
-let vds = vecmax(abs(v(gate)-v(vfl)))
+let vgs = vecmax(abs(v(xls.la)-v(xls.cut)))
+let vds = vecmax(abs(v(gate)-v(xls.cut)))
 echo ls XON vgs $&vgs vds $&vds
+if vgs > worst_vgs
+  let worst_vgs = vgs
+end
+if vds > worst_vds
+  let worst_vds = vds
+end
+let vgs = vecmax(abs(v(rail_ok)-v(vfl)))
+let vds = vecmax(abs(v(xls.cut)-v(vfl)))
+echo ls XCUT vgs $&vgs vds $&vds
 if vgs > worst_vgs
   let worst_vgs = vgs
 end

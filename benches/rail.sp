@@ -5,7 +5,7 @@ Vvdd vdd_src 0 {vdd}
 Rvdd vdd_src vdd 1
 Cvdd vdd 0 100p
 Inb 0 nb 10n
-Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+Xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cnb nb 0 50f
 
 * logic inputs through kit buffers
@@ -24,33 +24,40 @@ Xbarm arm_src 0 0 vdd vdd armed sky130_fd_sc_hd__buf_2
 V6 r6 0 6
 V10 r10 0 10
 Vi6 r6 s6i 0
-Xi6 s6i f6i nb disarmed 0 escli_rail
+Xi6 s6i f6i nb disarmed 0 ok6i escli_rail
 Vb6 r6 s6b 0
-Xb6 s6b f6b nb armed 0 escli_rail
+Xb6 s6b f6b nb armed 0 ok6b escli_rail
 Vi10 r10 s10i 0
-Xi10 s10i f10i nb disarmed 0 escli_rail
+Xi10 s10i f10i nb disarmed 0 ok10i escli_rail
 Vb10 r10 s10b 0
-Xb10 s10b f10b nb armed 0 escli_rail
+Xb10 s10b f10b nb armed 0 ok10b escli_rail
 
 * twenty shots from a held 10 V reservoir
 Vres res_src 0 10
 Rres res_src vres 10
 Cres vres 0 100n
-Xrail vres vfl nb armed 0 escli_rail
-Xls vdd 0 vres vfl fire hold gate escli_level_shifter
-Xps vres vfl gate lx 0 escli_power_stage
+Xrail vres vfl nb armed 0 rail_ok escli_rail
+Xls vdd 0 vres vfl fire hold gate rail_ok escli_level_shifter
+Xps vres vfl gate lx 0 rail_ok escli_power_stage
 Lout lx lxr 15m
 Rout lxr buf 60
 Cbuf buf 0 100n
 Vbuf buf_src 0 1.6
 Rload buf_src buf 1k
 
+* one shot's gate charge, 1.3 pC from the reservoir into VFL, on a boosted rail alone
+Vkick kick_src 0 10
+Rkick kick_src vres_k 10
+Ckick vres_k 0 100n
+Xkick vres_k vfl_k nb armed 0 ok_k escli_rail
+Ikick vres_k vfl_k pulse(0 1.3u 300u 10n 10n 1u 1)
+
 .ic v(xls.lb)=10 v(buf)=1.6 v(lx)=1.6 v(lxr)=1.6
 
 .options method=gear
 .control
 set num_threads=1
-save vres vfl lx fire r6 r10 f6i f6b f10i f10b i(vi6) i(vi10) i(vb6) i(vb10)
+save vres vfl lx fire r6 r10 f6i f6b f10i f10b i(vi6) i(vi10) i(vb6) i(vb10) vfl_k
 op
 let gap_idle_6 = v(r6)-v(f6i)
 let gap_idle_10 = v(r10)-v(f10i)
@@ -83,5 +90,17 @@ meas tran gap_end find gap at=604u
 let rail_shot_droop_mv = (gap_start-gap_low)*1e3
 let rail_gap_end_change_mv = (gap_start-gap_end)*1e3
 print rail_shot_droop_mv rail_gap_end_change_mv
+
+* kick response: rise, recovery time to within 5 mV, and any dip under the final level
+meas tran kick_start find v(vfl_k) at=299u
+meas tran kick_peak max v(vfl_k) from=300u to=302u
+meas tran kick_low min v(vfl_k) from=302u to=604u
+meas tran kick_end find v(vfl_k) at=604u
+let kick_band = kick_end + 5m
+meas tran kick_back when v(vfl_k)=$&kick_band fall=1 from=301.1u
+let rail_kick_mv = (kick_peak - kick_start) * 1e3
+let rail_kick_settle_us = (kick_back - 300u) * 1e6
+let rail_kick_undershoot_mv = (kick_end - kick_low) * 1e3
+print rail_kick_mv rail_kick_settle_us rail_kick_undershoot_mv
 .endc
 .end
