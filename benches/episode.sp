@@ -24,9 +24,19 @@ Gseen 0 seen cur = (v(armed) > {vdd/2} && v(seen) < 1) ? 1u : 0
 Cseen seen 0 1p
 Bdone done 0 v = (v(seen) > 0.5 && v(armed) < {vdd/2}) ? 1 : 0
 
-* The rail starts at its steady state; from some starts the operating point finds its
-* second, wrong state (VFL 1.2 V below the reservoir).
-.ic v(vres)=8.95 v(vbuf)=1.6 v(seen)=0 v(xb.xdut.vfl)=4.4
+.ic v(vres)=8.95 v(vbuf)=1.6 v(seen)=0
+
+* divider string discharged, as it is with its switch off
+* The operating point otherwise can land in a false solution of the resistor model with the
+* string at kilovolts, which then never moves.
+.ic v(xb.xdut.tap_hi)=0 v(xb.xdut.tap_lo)=0 v(xb.xdut.xdiv.n1)=0 v(xb.xdut.xdiv.n4)=0
++ v(xb.xdut.xdiv.n5)=0 v(xb.xdut.xdiv.n6)=0 v(xb.xdut.xdiv.n7)=0 v(xb.xdut.xdiv.n8)=0
++ v(xb.xdut.xdiv.n9)=0 v(xb.xdut.xdiv.n10)=0 v(xb.xdut.xdiv.n11)=0 v(xb.xdut.xdiv.n12)=0
++ v(xb.xdut.xdiv.n13)=0 v(xb.xdut.xdiv.n14)=0 v(xb.xdut.xdiv.n15)=0 v(xb.xdut.xdiv.n16)=0
++ v(xb.xdut.xdiv.n17)=0 v(xb.xdut.xdiv.n18)=0 v(xb.xdut.xdiv.n19)=0 v(xb.xdut.xdiv.top)=0
+
+* comparator output latches start reading below, their power-up state
+.ic v(xb.xdut.above_hi)=0 v(xb.xdut.below_hi)={vdd} v(xb.xdut.above_lo)=0 v(xb.xdut.below_lo)={vdd}
 
 Xguide 0 step_guide
 
@@ -46,6 +56,7 @@ let ipump = i(vpump)
 let ivdd = -i(v.xb.vvdd)
 let gap = v(vres) - v(xb.xdut.vfl)
 wrdata episode.dat vres vbuf il fire clk ipump ivdd
+meas tran gap_start_v find gap at=1u
 meas tran rail_gap_min_v min gap
 meas tran rail_gap_max_v max gap
 meas tran peak max il

@@ -12,12 +12,23 @@ Vpd pd_src 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
 Vres vres_src 0 8.5
 Rres vres_src vres 1k
 Cres vres 0 10n
-Cbuf vbuf 0 100n
+* buffer held at 1.6 V, so nothing rings in the inductor
+Vbuf vbuf 0 1.6
 
 Xb vres vbuf clk_src pd_src armed macro_bench
 
-* rail at its steady state
-.ic v(vbuf)=1.6 v(xb.xdut.vfl)=3.95
+
+* divider string discharged, as it is with its switch off
+* The operating point otherwise can land in a false solution of the resistor model with the
+* string at kilovolts, which then never moves.
+.ic v(xb.xdut.tap_hi)=0 v(xb.xdut.tap_lo)=0 v(xb.xdut.xdiv.n1)=0 v(xb.xdut.xdiv.n4)=0
++ v(xb.xdut.xdiv.n5)=0 v(xb.xdut.xdiv.n6)=0 v(xb.xdut.xdiv.n7)=0 v(xb.xdut.xdiv.n8)=0
++ v(xb.xdut.xdiv.n9)=0 v(xb.xdut.xdiv.n10)=0 v(xb.xdut.xdiv.n11)=0 v(xb.xdut.xdiv.n12)=0
++ v(xb.xdut.xdiv.n13)=0 v(xb.xdut.xdiv.n14)=0 v(xb.xdut.xdiv.n15)=0 v(xb.xdut.xdiv.n16)=0
++ v(xb.xdut.xdiv.n17)=0 v(xb.xdut.xdiv.n18)=0 v(xb.xdut.xdiv.n19)=0 v(xb.xdut.xdiv.top)=0
+
+* comparator output latches start reading below, their power-up state
+.ic v(xb.xdut.above_hi)=0 v(xb.xdut.below_hi)={vdd} v(xb.xdut.above_lo)=0 v(xb.xdut.below_lo)={vdd}
 
 Xguide 0 step_guide
 
@@ -35,6 +46,7 @@ let power_nw = (eres + evdd) / 200u * 1e9
 let reservoir_nw = eres / 200u * 1e9
 let vdd_nw = evdd / 200u * 1e9
 let gap = v(vres) - v(xb.xdut.vfl)
+meas tran gap_op_v find gap at=0
 meas tran gap_start find gap at=220u
 meas tran gap_end find gap at=419u
 let rail_drift_mv_per_period = (gap_end - gap_start) / 2 * 1e3

@@ -5,12 +5,12 @@
 .subckt shot_harness VDD VBENCH VRES LX VREF IBIAS CLK PD WIN_DONE WIN_IN TON_DONE TON_IN FIRE SWITCH_GATE VFL
 
 * bias, rail and sequencer supply
-Xbias VDD 0 IBIAS BIAS_HOLD NB PB PB2 escli_bias
-Xrail VRES VFL NB ARMED_ISO 0 escli_rail
+Xbias VDD 0 IBIAS PD NB PB PB2 escli_bias
+Xrail VRES VFL NB ARMED_ISO 0 RAIL_OK escli_rail
 Xheader VDD VDDL PD escli_header
 
 * hold, isolation and sequencer
-Xaon VDD 0 CLK PD HOLD SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW SAMPLE STROBE FIRE ARMED_ISO BIAS_HOLD
+Xaon VDD 0 CLK PD HOLD SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW SAMPLE STROBE FIRE ARMED_ISO
 + escli_aon
 Xlogic VDDL 0 CLK HOLD WIN_IN DECIDED ABOVE ABOVE TON_IN TMAX_DONE
 + SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW escli_logic
@@ -27,6 +27,6 @@ Xontime VDD 0 PB VREF FIRE TON_DONE escli_ontime
 Xontime_max VDD 0 PB2 VREF FIRE TMAX_DONE escli_ontime_max
 
 * switch
-Xls_switch VDD 0 VRES VFL FIRE HOLD SWITCH_GATE escli_level_shifter
-Xpower VRES VFL SWITCH_GATE LX 0 escli_power_stage
+Xls_switch VDD 0 VRES VFL FIRE HOLD SWITCH_GATE RAIL_OK escli_level_shifter
+Xpower VRES VFL SWITCH_GATE LX 0 RAIL_OK escli_power_stage
 .ends shot_harness

@@ -15,8 +15,19 @@ Cbuf vbuf 0 100n
 
 Xb vres vbuf clk_src pd_src armed macro_bench
 
-* rail at its steady state
-.ic v(vres)=10 v(vbuf)=1.6 v(xb.xdut.vfl)=5.45
+.ic v(vres)=10 v(vbuf)=1.6
+
+* divider string discharged, as it is with its switch off
+* The operating point otherwise can land in a false solution of the resistor model with the
+* string at kilovolts, which then never moves.
+.ic v(xb.xdut.tap_hi)=0 v(xb.xdut.tap_lo)=0 v(xb.xdut.xdiv.n1)=0 v(xb.xdut.xdiv.n4)=0
++ v(xb.xdut.xdiv.n5)=0 v(xb.xdut.xdiv.n6)=0 v(xb.xdut.xdiv.n7)=0 v(xb.xdut.xdiv.n8)=0
++ v(xb.xdut.xdiv.n9)=0 v(xb.xdut.xdiv.n10)=0 v(xb.xdut.xdiv.n11)=0 v(xb.xdut.xdiv.n12)=0
++ v(xb.xdut.xdiv.n13)=0 v(xb.xdut.xdiv.n14)=0 v(xb.xdut.xdiv.n15)=0 v(xb.xdut.xdiv.n16)=0
++ v(xb.xdut.xdiv.n17)=0 v(xb.xdut.xdiv.n18)=0 v(xb.xdut.xdiv.n19)=0 v(xb.xdut.xdiv.top)=0
+
+* comparator output latches start reading below, their power-up state
+.ic v(xb.xdut.above_hi)=0 v(xb.xdut.below_hi)={vdd} v(xb.xdut.above_lo)=0 v(xb.xdut.below_lo)={vdd}
 
 Xguide 0 step_guide
 
@@ -27,6 +38,19 @@ tran 100n 450u 0 1u
 write wake.raw
 meas tran peak max i(v.xb.vil)
 let peak_ma = peak * 1e3
-print peak_ma
+let gap = v(vres) - v(xb.xdut.vfl)
+meas tran gap_start_v find gap at=1u
+
+* release, in clock edges from the first rise after PD falls (that rise is edge 1)
+meas tran vsup find v(xb.vdd) at=1u
+let level = vsup / 2
+set mid = "$&level"
+meas tran pd_fall when v(xb.pd)=$mid fall=1
+meas tran hold_release when v(xb.xdut.hold)=$mid fall=1
+let level = pd_fall
+set after = "$&level"
+meas tran first_rise when v(xb.clk)=$mid rise=1 from=$after
+let release_edge = floor((hold_release - first_rise) / 50u + 0.5) + 1
+print peak_ma release_edge
 .endc
 .end

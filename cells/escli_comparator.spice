@@ -42,6 +42,11 @@ XM21 OUTN OUTP ON1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=
 XM22 OUTN SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM23 OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* power-up state
+* OUTP is held to VSS and OUTN to VDD while the supply ramps, so the latch wakes reading below
+XC4 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC5 OUTN VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
 * decision detect, DN = NOR(SET, RESET)
 XM24 DP1 SET VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM25 DN RESET DP1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -3,18 +3,18 @@
 .subckt escli_top VDD VSS VRES LX CLK VREF IBIAS PD ARMED
 
 * bias, floating rail and sequencer supply
-Xbias VDD VSS IBIAS BIAS_HOLD NB PB PB2 escli_bias
-Xrail VRES VFL NB ARMED_ISO VSS escli_rail
+Xbias VDD VSS IBIAS PD NB PB PB2 escli_bias
+Xrail VRES VFL NB ARMED_ISO VSS RAIL_OK escli_rail
 Xheader VDD VDDL PD escli_header
 
 * always-on hold and isolation, sequencer
-Xaon VDD VSS CLK PD HOLD SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW SAMPLE STROBE FIRE ARMED_ISO BIAS_HOLD
+Xaon VDD VSS CLK PD HOLD SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW SAMPLE STROBE FIRE ARMED_ISO
 + escli_aon
 Xlogic VDDL VSS CLK HOLD WIN_DONE DECIDED ABOVE_HI ABOVE_LO TON_DONE TMAX_DONE
 + SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW escli_logic
 
 * reservoir sampling
-Xls_div VDD VSS VRES VFL SAMPLE HOLD DIV_GATE escli_level_shifter
+Xls_div VDD VSS VRES VFL SAMPLE HOLD DIV_GATE RAIL_OK escli_level_shifter
 Xdiv VRES DIV_GATE TAP_HI TAP_LO VSS escli_divider
 Xwin VDD VSS PB VREF SAMPLE WIN_DONE escli_window
 
@@ -31,8 +31,8 @@ Xontime VDD VSS PB VREF FIRE TON_DONE escli_ontime
 Xontime_max VDD VSS PB2 VREF FIRE TMAX_DONE escli_ontime_max
 
 * switch
-Xls_switch VDD VSS VRES VFL FIRE HOLD SWITCH_GATE escli_level_shifter
-Xpower VRES VFL SWITCH_GATE LX VSS escli_power_stage
+Xls_switch VDD VSS VRES VFL FIRE HOLD SWITCH_GATE RAIL_OK escli_level_shifter
+Xpower VRES VFL SWITCH_GATE LX VSS RAIL_OK escli_power_stage
 
 * ARMED pin driver
 Xarmed ARMED_ISO VSS VSS VDD VDD ARMED sky130_fd_sc_hd__buf_2

@@ -151,9 +151,12 @@ def device_stress(vectors, found):
     zero = [0.0] * length
 
     worst = {"vgs": (-1.0, ""), "vds": (-1.0, "")}
-    for path, _model, terminals in found:
+    for path, model, terminals in found:
         waves = {key: node_voltage(vectors, node) or zero for key, node in terminals.items()}
-        vgs = max(abs(g - s) for g, s in zip(waves["g"], waves["s"]))
+        # An extracted netlist lists drain and source in either order, so the source at each
+        # instant is the channel terminal nearer the bulk's rail: the lower one of an NMOS.
+        pick = min if "nfet" in model else max
+        vgs = max(abs(g - pick(d, s)) for g, d, s in zip(waves["g"], waves["d"], waves["s"]))
         vds = max(abs(d - s) for d, s in zip(waves["d"], waves["s"]))
         if vgs > worst["vgs"][0]:
             worst["vgs"] = (vgs, path)

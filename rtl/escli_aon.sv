@@ -3,9 +3,9 @@
 // PD sets the four hold flops asynchronously. After PD falls a zero walks through them on alternate
 // clock edges (rise, fall, rise, fall), so HOLD clears on the CLK fall after the second rise whatever
 // the clock's level at release. The sequencer's supply has then been up for over a period, and it
-// leaves reset half a period away from the rise on which it first samples. BIAS_HOLD is the first
-// flop, so the nanoamp bias lines start two periods before that first sample. While HOLD is high every
-// enable leaving the sequencer is forced low.
+// leaves reset half a period away from the rise on which it first samples. The nanoamp bias lines
+// follow PD itself, so they have at least two periods to settle before that first sample. While HOLD is
+// high every enable leaving the sequencer is forced low.
 
 module escli_aon (
     input  logic clk,
@@ -18,8 +18,7 @@ module escli_aon (
     output logic sample,
     output logic strobe,
     output logic fire,
-    output logic armed,
-    output logic bias_hold
+    output logic armed
 );
 
   logic hold_first;
@@ -43,8 +42,6 @@ module escli_aon (
   always_ff @(negedge clk or posedge pd)
     if (pd) hold <= 1'b1;
     else    hold <= hold_third;
-
-  assign bias_hold = hold_first;
 
   // isolation
   assign sample = sample_raw & ~hold;

@@ -22,8 +22,9 @@ WAKE_US = 200.0
 # active windows of a sampling period whose clock rises at 20 us: (start, end) in us
 WINDOWS_US = [
     (20.0, 20.2),   # clock rise: SAMPLE, divider shifter
-    (21.9, 23.0),   # window crossing, strobe, decision, FIRE rise
-    (25.9, 27.2),   # TON_DONE and FIRE fall over the corners
+    # Window crossing, strobe, decision, the whole on-time and TON_DONE over the corners.
+    # Long steps inside the on-time let the FIRE flop drop early at fast.
+    (21.9, 27.2),
     (70.0, 70.2),   # clock fall: hold chain
 ]
 
