@@ -4,18 +4,22 @@ PYTHON ?= python3
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all check test signoff episode clean
+.PHONY: all check test signoff episode crossings clean
 
-all: logic gmid
+all: logic gmid benches/step_guide.spice
 
 include mk/gmid.mk
 include mk/logic.mk
+include mk/layout.mk
+
+benches/step_guide.spice: tools/step_guide.py
+	$(PYTHON) tools/step_guide.py $@
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/ runs whole; only SIGNOFF PASS is signed off.
-signoff: logic
+signoff: logic layout benches/step_guide.spice
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -30,3 +34,7 @@ episode: logic
 
 clean:
 	rm -rf build
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+crossings: logic
+	$(PYTHON) tools/crossings.py
