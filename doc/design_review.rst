@@ -9,6 +9,9 @@ otherwise; a row that is not met yet stands in ``signoff/pending``.
 The second review of the plan added cases R2-1 and R2-2. R2-1 is covered by a row. R2-2 held
 for a bisection that uses ``reset``, and our bench avoids that.
 
+After the first landing its benches were run one corner at a time and their waveforms read,
+and the changes that followed were reviewed again by reading. That round gave DR12 to DR26.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 30 26
@@ -122,3 +125,101 @@ for a bisection that uses ``reset``, and our bench avoids that.
        never calls ``reset``.
      - Row ``bisection_repeat``: the same trial run twice in one sample sees the same tap
        voltage.
+   * - DR12
+     - While the pump charges the reservoir from 0 V at fast, the rail stays at a 0.7 to
+       0.9 V gap, because half-set level shifters feed VFL more than the idle sink takes.
+     - serious
+     - A start-up sink in the rail, enabled while the gap is small; both shifters rest off
+       and the gate buffer's path to VFL is cut until the gap is good (RAIL_OK).
+     - Rows ``startup_gap``, ``startup_gap_end``, ``startup_vres_end`` (rail_startup
+       bench, both orders of power-up, every corner) and ``rail_kick_undershoot`` (rail
+       bench, the loop's response to one shot's charge). No bench sets VFL by ``.ic``.
+   * - DR13
+     - The window spreads 8 to 9% per sigma over mismatch, 1.66 to 2.53 us over 30 samples.
+     - serious
+     - NB, every NB consumer, PB and its legs built from one w = 4, l = 16 unit.
+     - Rows ``window_time_mismatch`` and ``ontime_mismatch`` (timers bench, 30 samples at
+       tt, three sigma).
+   * - DR14
+     - A trial without STROBE reads the latch's reset state as a decision.
+     - serious
+     - Each trial reads the latch 100 ns after its own STROBE and stops the run with an
+       error when STROBE does not come.
+     - The thresholds bench's trials, all 93 runs of a sign-off; row ``bisection_repeat``
+       reads TAP_HI 5 ns before STROBE.
+   * - DR15
+     - The power-down and hold rows read the inductor's ring, set off by the ``.ic`` on the
+       buffer, not the switch.
+     - serious
+     - The buffer is held by a 1.6 V source and the current through LX is read from t = 0,
+       with its charge.
+     - Rows ``off_in_power_down`` (pd bench) and ``hold_switch_off`` (hold bench) at every
+       corner; the pd bench prints ``buffer_leak_na`` and ``lx_charge_pc``.
+   * - DR16
+     - HOLD clears at the first CLK fall at fast and a forced FIRE drives 15.8 mA.
+     - serious
+     - The latches of the hold flops jumped state within one solver step at the default
+       charge tolerance; every run now sets ``chgtol=1e-15`` (see the design failures).
+     - Rows ``hold_release_edge`` (hold bench) and ``wake_release_edge`` (wake bench) at
+       every corner.
+   * - DR17
+     - The shifter's reset edge takes a gate to 5.51 V at slow.
+     - minor
+     - SET and RESET drivers of l = 1 slow the pull-downs' gate edges, and the well
+       devices of the switch see GUARD, the higher of MID and VFL.
+     - Rows ``stage_vgs`` (power_stage bench) and ``gate_rating`` (wake bench, every
+       g5v0d10v5 device, with the source taken as the channel terminal nearer the bulk's
+       rail, since extraction lists drain and source in either order).
+   * - DR18
+     - The comparator output latches start at mid-rail and the solver picks their state.
+     - minor
+     - A MIM from OUTP to VSS and from OUTN to VDD give a power-up state; every bench
+       starts them reading below by ``.ic``.
+     - Row ``comparator_order`` with the added load; the idle bench at tt read 194.915 nW
+       with KLU and 194.917 nW without it (schematic, before the core was drawn).
+   * - DR19
+     - The whole run took 168 CPU-min.
+     - minor
+     - KLU for every transient but the thresholds bench's, where KLU overflowed the divider
+       model in some mismatch samples; the step guide kept.
+     - ``.ci/run`` prints its wall time; signoff's report gives each bench's CPU time.
+   * - DR20
+     - A pull-up cannot overpower the gate buffer, which carries 50 uA into VFL at a 1.2 V
+       gap.
+     - serious
+     - A series device cuts the buffer's path to VFL until the gap is good.
+     - Row ``startup_gap`` at fast; the current into VFL over the gap, printed by the
+       rail_startup bench.
+   * - DR21
+     - With an empty reservoir the buffer discharges through the cascode, the switch and its
+       drain junction.
+     - serious
+     - The switch's n-well and its gate's off level follow the higher of VRES and MID.
+     - Row ``startup_lx_charge`` (rail_startup bench, at most 1 nC either way).
+   * - DR22
+     - Larger bias units cannot settle between the hold's release and the first FIRE.
+     - serious
+     - The bias lines follow PD, and a released kick takes PB to its operating point.
+     - Row ``first_shot_peak`` (the shot bench wakes from power-down) at slow; the timers
+       bench samples 200 us after the bias starts.
+   * - DR23
+     - A drain-area slip in the freewheel device is caught only by chance.
+     - serious
+     - The planted layout fault draws the outer switch with half its fingers.
+     - The ``[[fault]]`` of ``signoff/escli_core.toml``.
+   * - DR24
+     - A device-current probe breaks on the extracted power stage.
+     - serious
+     - Benches read the current through LX at named nets.
+     - Row ``off_in_power_down`` on the extracted power stage.
+   * - DR25
+     - A release window in microseconds fails a correct hold chain when PD falls just after
+       an edge.
+     - minor
+     - The release is counted in clock edges from the first rise after PD falls.
+     - Rows ``hold_release_edge`` and ``wake_release_edge``.
+   * - DR26
+     - Bias consumers left on the old unit carry a different current when the diode grows.
+     - minor
+     - Every NB consumer in the rail and the bias is the new unit.
+     - Rows ``rail_gap_idle``, ``rail_gap_boost`` and ``rail_charge_margin`` at every corner.

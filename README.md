@@ -9,9 +9,11 @@ We build on the multiple energy-shot transfer (Smart power management silicon in
 ```
  VRES ──┬───────────────┬──────────────────────────────┐
         │          escli_rail ── VFL                   │
-        │               │                              │
+        │      (MIM, stack, follower, sinks,           │
+        │       start-up sink) ── RAIL_OK ──┐          │
+        │               │                   ▼          │
         │   escli_level_shifter ──► escli_power_stage ─┴─► LX ──► 15 mH ──► buffer
-        │               ▲                  (switch, cascode, freewheel)
+        │               ▲                  (switch, cascode, well follower, freewheel)
         │             FIRE ◄─────────────┐
         │                                │
  escli_divider ◄── shifter ◄── SAMPLE ── escli_logic (sequencer) ◄── CLK
@@ -21,7 +23,10 @@ We build on the multiple energy-shot transfer (Smart power management silicon in
                            escli_window ──┘     │      │
                  escli_ontime, escli_ontime_max ┘      │
  PD ──► escli_aon (hold, isolation) ──► escli_header (sequencer supply)
+ PD ──► escli_bias (NB, PB, PB2)
 ```
+
+The rail starts by itself. While VFL sits above its reference (a gap under about 3.3 V at fast and 3.9 V at slow), a start-up sink draws about 40 nA from VFL, and RAIL_OK, a tap of the rail's reference stack, holds both level shifters off and cuts the gate buffer's path to VFL, so the switch gate rests at its off level. Once the gap is good the start-up sink draws under 1 pA. The switch's n-well follows the higher of VRES and MID, so an empty reservoir cannot be charged from the buffer through the switch.
 
 ## Ports
 
@@ -39,46 +44,64 @@ We build on the multiple energy-shot transfer (Smart power management silicon in
 
 ## Results
 
-All figures come from one `signoff run signoff/escli.toml` on the schematic (no layout is drawn yet), at the tt, slow and fast corners of the specification, with the bench named beside each row. The worst corner is shown; `signoff/pending` lists every row not met.
+The figures come from one `signoff run signoff/escli.toml` in the work tree on 2026-12-21 (38 minutes of wall time, 273 CPU-min on eight cores), at the tt, slow and fast corners of the specification, with the bench named beside each row. Benches that hold the power stage, the level shifters or the rail simulate those three cells on their extracted netlists (Magic, wiring capacitance) and every other block on its schematic; the Source column says which. The worst corner is shown. Two rows were fixed after that run, and their figures name the bench run that made them. `signoff/pending` lists every row not met.
 
-| Row | Limit | Bench | Figure | Met |
-|---|---|---|---|---|
-| Reservoir after one episode, typical | 5.4 to 6.3 V | episode, tt | 5.85 V | yes |
-| Reservoir after one episode, every corner | 5.4 to 6.3 V | episode | 5.85 to 5.94 V | yes |
-| Shots per episode | 4 to 20 | episode | 9 (slow) to 15 (fast), 11 at tt | yes |
-| Efficiency, controller energy included | at least 55% (stretch 70% at tt) | episode | 78.7% (slow), 79.8% at tt | yes |
-| Shots started by one clock edge | at most 1 | episode | 1 | yes |
-| Shots started below 5.7 V | 0 | episode | 0 | yes |
-| First-shot peak, 9 V into 1.6 V | 1.5 to 2.5 mA | shot | 1.62 (fast) to 2.06 mA (slow), 1.91 at tt | yes |
-| Idle power at 8.5 V, typical | at most 300 nW (stretch 150) | idle, tt | 192.5 nW | yes (stretch no) |
-| Upper threshold | 8.55 to 9.45 V | thresholds | 9.02 to 9.24 V | yes |
-| Lower threshold | 5.7 to 6.3 V | thresholds | 5.98 to 6.54 V (fast) | no |
-| Thresholds at three sigma of mismatch | as above | thresholds, 30 samples at each corner | 15 of 90 samples gave no value | no |
-| Wake delay from PD release | at most 4 cycles | wake | 2.01 to 3.01 | yes |
-| Largest g5v0d10v5 gate-source voltage | at most 5.5 V | wake | 5.05 V | yes |
-| Switch current in power-down | at most 1 uA | pd | 1.96 uA (tt) | no |
-| Power-down current from VDD, fast, 70 C | at most 20 nA | pd, fast | 3.79 nA | yes |
-| Power-down current from the reservoir, fast, 70 C | at most 20 nA | pd, fast | 5.70 nA | yes |
-| Sequencer bench and reset test | 0 failures, 0 unknown outputs | logic (Icarus) | 0 and 0 | yes |
-| Model against transistors | at most 10% | model | not built | no |
-| Flow violations and slack | 0, and at least 0 ns | flow | not built | no |
+| Row | Limit | Bench | Source | Figure | Margin | Met |
+|---|---|---|---|---|---|---|
+| Reservoir after one episode, typical | 5.4 to 6.3 V | episode, tt | extracted core | 5.87 V | 0.43 V | yes |
+| Reservoir after one episode, every corner | 5.4 to 6.3 V | episode | extracted core | 5.87 (tt) to 5.99 V (slow) | 0.31 V | yes |
+| Shots per episode | 4 to 20 | episode | extracted core | 8 (slow) to 12 (fast), 10 at tt | 4 shots | yes |
+| Efficiency, controller energy included | at least 55% (stretch 70% at tt) | episode | extracted core | 78.6% (slow), 80.0% at tt | 23.6 points | yes |
+| Shots started by one clock edge | at most 1 | episode | extracted core | 1 | 0 | yes |
+| Shots started below 5.7 V | 0 | episode | extracted core | 0 | 0 | yes |
+| First-shot peak, 9 V into 1.6 V | 1.5 to 2.5 mA | shot | extracted core | 1.81 (fast) to 2.14 mA (slow), 1.98 at tt | 0.31 mA | yes |
+| Idle power at 8.5 V, typical | at most 300 nW (stretch 150) | idle, tt | extracted core | 241.6 nW | 58 nW | yes (stretch no) |
+| Upper threshold | 8.55 to 9.45 V | thresholds | extracted core | 9.02 to 9.07 V | 0.38 V | yes |
+| Lower threshold | 5.7 to 6.3 V | thresholds | extracted core | 5.98 to 6.02 V (bench rerun at each corner after the divider fix) | 0.28 V | yes |
+| Thresholds at three sigma of mismatch | as above | thresholds, 30 samples at each corner | extracted core | slow: upper 8.86 to 9.20 V, lower 5.93 to 6.09 V (mean and three sigma, a rerun at slow after the divider fix) | 0.21 V | yes at slow |
+| Wake delay from PD release | at most 4 cycles | wake | extracted core | 3.01 to 3.02 | 0.98 cycles | yes |
+| Largest g5v0d10v5 gate-source voltage | at most 5.5 V | wake | extracted core | 5.17 V (slow; post script rerun on the run's records after its fix) | 0.33 V | yes |
+| Switch current in power-down | at most 1 uA | pd | extracted core | 0.9 nA (fast) | 0.999 uA | yes |
+| Power-down current from VDD, fast, 70 C | at most 20 nA | pd, fast | extracted core | 4.8 nA | 15.2 nA | yes |
+| Power-down current from the reservoir, fast, 70 C | at most 20 nA | pd, fast | extracted core | 11.8 nA | 8.2 nA | yes |
+| Sequencer bench and reset test | 0 failures, 0 unknown outputs | logic (Icarus) | RTL | 0 and 0 | 0 | yes |
+| Model against transistors | at most 10% | model | | not built | | no |
+| Flow violations and slack | 0, and at least 0 ns | flow | | not built | | no |
 
-The design-review rows of the project's own are in `doc/design_review.rst`; all but `stage_vgs` (5.51 V at slow against 5.5 V) and `hold_switch_off` are met. The planted fault that scales the on-time capacitor by 1.3 is caught by the first-shot peak row at slow (2.501 mA), with little margin.
+In that run the threshold mismatch rows gave no value in 11 of 90 samples, where the divider string's operating point had landed in a false solution of the resistor model (see the design failures), and the lower threshold read 6.32 V at slow for the same reason. The benches now start the string discharged, and the bench was run again at each corner and with its 30 samples at slow; the mismatch rows at tt and fast were not run again in the work tree before CI.
+
+The rows of the project's own, one or more for each design-review finding, are in `doc/design_review.rst`. On the extracted core three of them are not met and stand in `signoff/pending` with their attempts: the charge into VFL per shot (1.74 pC against 1.3), the divider shifter's energy per flip (4.21 pJ against 2) and the rail's droop over twenty shots at slow (320 mV against 300). They are budgets inside the plan, and the locked rows that depend on them (idle power, efficiency, function) are met. The planted fault that scales the on-time capacitor by 1.3 is caught by the first-shot peak row at tt and fast (up to 2.59 mA).
+
+The rail starts by itself. The rail_startup bench charges the reservoir from 0 V with the 220 nA pump, VDD and IBIAS present, and again with the reservoir at 10 V before VDD and IBIAS come up. The gap passes 6 V of reservoir at 3.98 V at fast (4.97 V at slow), ends between 4.10 and 5.08 V, at most 0.34 nC crosses LX, and the reservoir ends above 10.03 V.
+
+### Drawn core
+
+`tools/layout_core.py` draws the power stage, the level shifter and the rail with gdstk from the kit's layers, and `make layout` writes `build/gds/` and the plots below. `signoff run signoff/escli_core.toml` checks them alone: no DRC error in Magic or the kit's KLayout deck, an LVS match for each cell, and one row on each cell's extracted netlist at every corner, which ends SIGNOFF PASS. Its planted fault draws the outer switch with half its fingers and is caught by the switch resistance row (145 to 160 ohm against 100) and by LVS.
+
+| Cell | Size | Row on the cell alone | Figure (extracted) |
+|---|---|---|---|
+| escli_power_stage | 139.5 x 82.0 um | switch and cascode at 2 mA, at most 100 ohm | 81.1 to 89.7 ohm |
+| escli_level_shifter | 77.1 x 70.5 um | delay, at most 100 ns | 7.3 to 11.3 ns |
+| escli_rail | 193.2 x 263.0 um | idle gap, 3.8 to 5.3 V | 3.91 to 5.03 V |
+
+![Power stage](doc/layout_escli_power_stage.png) ![Level shifter](doc/layout_escli_level_shifter.png) ![Rail](doc/layout_escli_rail.png)
 
 ![Typical episode](doc/episode_tt.png)
 
-The plot is the episode bench at tt on the schematic, drawn by `make episode`.
+The episode plot is the episode bench at tt on the schematic of the first landing, drawn by `make episode`; it has not been redrawn since.
 
 ## Tools and set-up
 
-The project needs `signoff`, the workplace's sign-off command, together with ngspice, Yosys (with read_slang), Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`. Python 3.11 with pytest runs the tests, and matplotlib draws the plot.
+The project needs `signoff`, the workplace's sign-off command, together with ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`. Python 3.11 with pytest runs the tests, matplotlib draws the plot, and gdstk draws the layout.
 
-Two commands cover the usual work:
+The commands of the usual work:
 
 - `make episode` runs one episode at the typical corner and writes `doc/episode_tt.png` (reservoir, buffer and inductor current).
-- `make check` builds the logic and the gm/ID tables from source, runs the tests, and runs `signoff run` on every configuration in `signoff/`. CI runs `.ci/run`, which installs what it needs and calls `make check`.
+- `make layout` draws the core cells into `build/gds/` and their plots into `doc/`. It needs the Python package gdstk.
+- `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.md`. At the last run only the two budget rows of the drawn core that are also pending were missed there.
+- `make check` builds the logic, the gm/ID tables, the time-step guide and the layout from source, runs the tests, and runs `signoff run` on every configuration in `signoff/`. CI runs `.ci/run`, which installs what it needs, calls `make check` and prints its wall time.
 
-While designing, run one bench at one corner: `signoff sim signoff/escli.toml BENCH --corner tt`.
+While designing, run one bench at one corner: `signoff sim signoff/escli.toml BENCH --corner tt --samples 0`.
 
 ## Layout of the repository
 
@@ -88,15 +111,16 @@ While designing, run one bench at one corner: `signoff sim signoff/escli.toml BE
 | `rtl/` | the sequencer and the always-on hold in SystemVerilog |
 | `benches/` | ngspice decks, the Icarus logic bench, and the bench harnesses |
 | `escli/` | measurements that need more than a meas line, and the netlist converter |
-| `tools/` | synthesis, gm/ID sweeps and the time-step guide generator |
+| `tools/` | synthesis, gm/ID sweeps, the time-step guide generator, the core layout and the crossings runner |
+| `crossings/` | the configuration with the crossing corners, run outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design failures and plots |
 | `tests/` | known-answer tests; `tests/cases/` holds their inputs and the planted faults |
 
 ## Simulation notes
 
-Every deck runs at reltol 1e-4, and the whole-macro benches include `benches/step_guide.spice`, which bounds the time step to 10 ns in the windows where the macro acts. Without both, the kit's flip-flops can fall into the wrong state within one long step, and the latches' decisions move with the step; `doc/failures.md` has the details.
+Every transient runs at reltol 1e-4 and chgtol 1e-15 with the sparse solver KLU, and the whole-macro benches include `benches/step_guide.spice` (from `tools/step_guide.py`), which bounds the time step to 10 ns in the windows where the macro acts, the whole shot among them. At the default charge tolerance the kit's flip-flops jumped to their other state within one step, and without the guide a long step inside the on-time dropped FIRE early; `doc/failures.md` has the details. No bench sets VFL by `.ic`: each whole-macro bench prints the rail gap that its operating point found. The comparator output latches start reading below, their power-up state.
 
 ## Not built yet
 
-The real-number model, the OpenROAD flow on the sequencer, the layout and its extracted runs, the datasheet, and the planted faults in the logic, the layout and the model-facing circuit are not built. They, and every row not met yet, are listed in `signoff/pending`.
+The real-number model, the OpenROAD flow on the sequencer, the datasheet, and the planted faults in the logic and the model-facing circuit are not built. They, and every row not met yet, are listed in `signoff/pending`.

@@ -16,6 +16,24 @@ The latch PMOS fought the pull-down while it also swung the loaded output node. 
 ### Pull-down leakage at fast, 70 C
 An nfet_g5v0d10v5 at l=0.5 with 10 V on its drain leaks 5.1 nA there, and one pull-down always holds the reservoir. At l=0.7 it leaks about 0.6 nA (level_shifter bench, fast).
 
+### Well switch gated by VFL let the buffer charge an empty reservoir
+With the switch's n-well switched by a device whose gate sat at VFL, that device conducted from the well into a 0 V reservoir and pulled the well to 1.0 V, and the buffer put 10.8 nC into the reservoir. Two cross-coupled well devices, with a third on the switch gate to carry the turn-off charge, bring it to 0.3 nC (rail_startup bench, fast).
+
+### Well devices saw 5.66 V gate-source at slow
+MID dips 0.45 V under VFL as LX falls at the end of a shot, and the well devices had their gates at VFL. Their gates now sit at GUARD, the higher of MID and VFL, which gives 5.03 V (power_stage bench, slow).
+
+### Latch node 0.3 V under VFL on the pull-down's gate edge (DR17)
+The 0.1 ns falling edge on the reset pull-down's gate kicked its drain to -0.53 V through Cgd, and the cascode's n-well at the latch node carried the kick into the latch. SET and RESET drivers of l=1 slow that edge and cut the largest gate-source voltage from 5.517 to 5.331 V (power_stage bench, slow).
+
+### Unbiased start-up sink opened the gap and let a shifter set
+With the start-up device wired straight to VSS, it held an unbiased gap of 0.5 to 0.8 V while the reservoir ramped with VDD off, the switch's shifter then set and the reservoir stuck at 1.6 V. The start-up current now flows through an NB-biased cascode, so it carries nothing without bias (scratch rail_startup ramp with VDD off, tt and slow).
+
+### Rail stayed collapsed while the pump charged the reservoir at fast (DR12)
+Half-set shifters fed VFL 0.6 to 3.8 nA against the idle sink's net 1.2 nA. A start-up sink of 40 nA from VFL now runs while VFL sits above REF, and RAIL_OK, a tap of the reference stack, cuts the latch NMOS of both shifters and the gate buffer's path to VFL until the gap is good. The gap passes 6 V of reservoir at 3.88 V at fast and 4.93 V at slow (rail_startup bench, both orders of power-up, three corners).
+
+### Idle sink fell short of the drawn shifter's charge into VFL
+On the extracted core the divider shifter puts 0.27 to 0.33 pC a period into VFL, and the idle sink of ten series units returned 0.16 pC a period too little at slow, so over a long idle the gap would shrink to the start-up sink's threshold. Five units left 0.08 pC short. Three series units (4.1 to 5.3 nA) leave 0.014 pC at slow and 0.15 to 0.18 pC at tt and fast (rail_budget bench, extracted core).
+
 ### Switch at 107 ohm for 1.2 pC
 The cascode's channel charge returns at turn-off, so only the outer gate's charge is lost each shot. Outer w=90 and cascode w=250 give 73 ohm and 1.12 pC at slow (power_stage bench).
 
@@ -23,7 +41,16 @@ The cascode's channel charge returns at turn-off, so only the outer gate's charg
 The freewheel drain junction grew from 400 to 1000 um2, which gives -0.72 V (power_stage bench, slow).
 
 ### Rail idle sink above 3 nA at fast
-Impact ionisation in the sink cascodes adds 25 to 45% from drain to substrate in the kit's model. Ten series units per leg bring tt to 2.9 nA at 10 V, but fast at 10 V stays at 3.4 nA while slow at 6 V is 2.1 nA, so the plan's 2 to 3 nA line is not met at every corner (rail bench). It is listed as open.
+Impact ionisation in the sink cascodes adds 25 to 45% from drain to substrate in the kit's model, so ten series units gave 1.9 to 3.5 nA over the corners and the plan's 2 to 3 nA was never met at every corner (rail bench). The drawn shifter's charge into VFL has since moved the sink to three units, 4.1 to 5.3 nA (see the idle sink note above).
+
+### Latch and gate budgets broke on the extracted core
+With the three drawn cells in the models configuration, the charge into VFL per shot rose from 1.21 to 2.15 pC at slow and the divider shifter's energy per flip from 1.69 to 6.19 pJ. The estimated wire loads were a few femtofarads, while the drawn latch nodes carried about 25 fF and the switch gate about 36 fF of wiring and well capacitance, and every 10 fF on a node that swings the 4.5 V gap costs 45 fC into VFL. A second drawing with the shifter in one mirrored row, the gate buffer at the switch's gate end and short tracks brought them to 1.74 pC and 4.21 pJ. With every wiring capacitor on the latch, output and driver nodes removed the energy still reads 2.02 pJ, so layout alone cannot close either row, and a third attempt by the buffer's widths gave 1.58 pC (power_stage and level_shifter benches, slow, extracted core).
+
+### Every track ran to a spine beyond the widest row
+The first drawing had met2 tracks spanning whole rows to met3 trunks right of the freewheel device, which gave 3.7 pC a shot into VFL. Tracks now span only their own stubs, and each trunk sits just right of its net's farthest stub (power_stage bench, slow, extracted core).
+
+### Deep n-well spacing and implant errors after closing the well gaps
+A 1.7 um gap between wells failed Magic's deep n-well to n-well rule, because the gap counts from the thick-oxide layer 0.3 um outside each ring, and 2.2 um passes. A 0.6 um device gap left nsdm and psdm 0.35 um apart beside a mirrored device, and 0.7 um passes (signoff DRC of the core configuration).
 
 ## Sensing and timing
 
@@ -35,6 +62,15 @@ The first stage's output rested at the tail node and had to swing about 1 V at t
 
 ### Window wider than 2.0 to 2.6 us over the corners
 The MIM corner and the comparator delay gave 1.82 to 2.44 us. A gate-oxide capacitor in parallel with the MIM, whose inversion fades at low supply and cold, offsets the MIM corner, which gives 2.19 to 2.44 us (timers bench). The ramps therefore depend on VDD.
+
+### Big mirror legs dragged PB 23 mV at every start
+The w=4 l=16 legs give up channel charge to PB as they leave triode, and with the old short compensation device the window came out at 1.32 us against 2.34 us. A compensating device of the same kind, 0.35 unit per leg with its source and drain on START, keeps PB flat within 0.3 mV through both ramps (timers bench, tt).
+
+### PB dipped 22 mV when the window ended, just as FIRE started
+The legs took their channel charge back through their own 10 nA over about 2 us, while the compensation gave its charge up at once. A small pull-up on the legs' common drain while START is low returns it in nanoseconds (timers bench, tt).
+
+### A 16-unit PB line did not settle before the first sample
+PB has a time constant of 27 to 33 us and needed over 400 us to slew from VDD on 10 nA. A capacitor kick on the fall of HOLD, released after about 4 us so that it stops loading PB, brings the window and on-time within 0.6% of their settled values 190 us after PD falls at every corner (timers bench and settling runs, three corners).
 
 ### Switched legs kicked the nanoamp bias lines
 Turning on a leg at its drain pulled PB down 10 to 20 mV and PB2 about 25 mV, so ramps ran up to 40% fast at first. Overlap devices driven by START return that charge, and the maximum on-time switches its legs at the source (timers bench).
@@ -65,10 +101,19 @@ The thresholds bench read 8.37 V for the upper threshold at 100 ns steps and 9.4
 ### First episode took 18 CPU-minutes
 `tran 20n 4m` caps the step at 20 ns for the whole run. The whole-macro benches now give the maximum step explicitly and rely on the step guide where the macro acts (episode bench, tt).
 
+### HOLD cleared at the first clock fall
+The hold bench cleared HOLD at 70 us at fast, the first CLK fall, instead of at 170 us, and with FIRE forced high the switch fired at 10 mA. The flops that moved were not clocked by that edge: within one 0.3 ns step, with their clock, data and set static, the latches of the first three hold flops jumped to their other state, some nodes overshooting VDD by 0.4 V, as the first stage of the clock buffer switched. Reset flops did the same at tt, with and without KLU, with gear and trapezoidal integration. The cause is the solver's charge tolerance: at the default chgtol of 1e-14 C the truncation error of a femtofarad latch node allows a jump of volts in one step. At chgtol=1e-15 or 1e-16 the chain shifts on the intended edges at every corner, for clock edges from a kit buffer up to 20 ns source edges, at about 2% more CPU time. With KLU, 1e-16 stopped 4 of 30 mismatch samples of the thresholds bench with an overflow in a model expression, which 1e-15 does not, so the configuration sets chgtol=1e-15 for every run (hold bench at three corners, a 20 ns edge copy at fast, thresholds samples 6, 9, 24 and 25 at tt).
+
+### Divider string stuck at kilovolts from a false operating point
+With the drawn cells in, the thresholds bench at slow read the lower threshold at 6.32 V. Its operating point at 6.3 V had put the divider string at -630 V per unit, a false solution of the res_xhigh_po model, and the string never moved when its switch closed. In 11 of 90 mismatch samples the same search took a string node to about 1e155 V under KLU and overflowed the model's expression. Every bench that holds the divider now starts the string discharged by .ic, as it is with its switch off, and the thresholds bench keeps the Sparse solver. The lower threshold at slow reads 6.02 V again (thresholds bench, slow, extracted core).
+
+### First shot ended 0.7 us early at fast
+With the larger bias units the on-time at fast ends at 3.87 us, and the FIRE flop dropped at 3.16 us with every input that clears it low, within one 160 ns step in the stretch of the on-time that the step guide left open. The guide now covers the whole shot, from the window's crossing to TON_DONE at every corner, and the first shot peaks at 1.81 mA with FIRE high for 3.79 us (shot bench, fast).
+
 ## Whole macro
 
 ### Rail collapsed to a 1.2 V gap in the episode
-From an 8.95 V start the operating point put VFL 7.67 V high, 1.24 V below the reservoir, and the rail stayed there through the run, so the one shot reached 0.21 mA. From 9.0 V it finds the intended 4.5 V gap. The rail has a second stable state. The benches now start the rail at its steady state by .ic, as the plan has them do, and the second state stays open as a start-up fault (episode bench, tt, and an operating-point deck in the integration work folder).
+From an 8.95 V start the operating point put VFL 1.24 V below the reservoir, and the rail stayed there through the run. The first landing started the rail by .ic. With the start-up sink and the safe default the rail has one state, and the episode, idle, wake and pd benches start from the operating point with no .ic on VFL (gap printed at the start of each).
 
 ### Two microamps of inductor current in power-down
-The pd and hold benches read 2.0 uA of inductor current at tt and slow while the reservoir supplies 4.7 nA, so the current is not the switch's. Its path from LX is not found yet, and both rows stay open (pd and hold benches).
+The pd and hold benches read 2.0 uA of inductor current at tt and slow while the reservoir supplied 4.7 nA. The .ic on the 100 nF buffer held it by a 1e10 S conductance through the operating point and left microamps in the inductor, which rang with the 10 pF at LX. The buffer is now held by a 1.6 V source in both benches and the current through LX reads 0.01 to 0.6 nA, the buffer's leakage into the freewheel device (pd and hold benches, three corners).
