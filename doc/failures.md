@@ -110,6 +110,9 @@ With the drawn cells in, the thresholds bench at slow read the lower threshold a
 ### First shot ended 0.7 us early at fast
 With the larger bias units the on-time at fast ends at 3.87 us, and the FIRE flop dropped at 3.16 us with every input that clears it low, within one 160 ns step in the stretch of the on-time that the step guide left open. The guide now covers the whole shot, from the window's crossing to TON_DONE at every corner, and the first shot peaks at 1.81 mA with FIRE high for 3.79 us (shot bench, fast).
 
+### Wake bench at slow stalled on the first FIRE edge
+In CI the wake bench at slow passed its 30-minute limit, and under `signoff sim` here it ran 42 CPU-minutes without ending, while a copy of the same deck run by hand finished in 4.4 minutes. The difference was the start-up file that signoff writes, whose `ngbehavior=hsa` moves the solver just enough that the run reaches the first FIRE edge at 322.476 us in another state. The stalled run stops there. In a run that passes, the internal nodes of two sequencer flops, which have femtofarads and no wiring, change direction 30 to 40 times in the 50 ns around that edge, the mark of trapezoidal ringing. With `xmu=0.45`, which damps the rule a little, the same deck under the same start-up file runs in 5.2 minutes with the same figures (peak 2.4385 mA, release on edge 4), and the episode takes 21 to 25 CPU-minutes a corner instead of about 33. Gear integration also passed the edge but took 26 minutes at slow and more at tt and fast (wake at slow by hand with signoff's start-up file; episode at each corner through `signoff sim`).
+
 ## Whole macro
 
 ### Rail collapsed to a 1.2 V gap in the episode
