@@ -181,8 +181,12 @@ and the changes that followed were reviewed again by reading. That round gave DR
      - The whole run took 168 CPU-min.
      - minor
      - KLU for every transient but the thresholds bench's, where KLU overflowed the divider
-       model in some mismatch samples; the step guide kept.
-     - ``.ci/run`` prints its wall time; signoff's report gives each bench's CPU time.
+       model in some mismatch samples; the step guide kept. The trapezoidal rule is damped
+       by ``xmu=0.45``, since undamped steps stalled the wake bench at slow (see the design
+       failures).
+     - ``.ci/run`` prints its wall time; signoff's report gives each bench's CPU time. The
+       last CI run took 214 CPU-min and 30 minutes, still over the budget, which stands
+       on the pending list.
    * - DR20
      - A pull-up cannot overpower the gate buffer, which carries 50 uA into VFL at a 1.2 V
        gap.

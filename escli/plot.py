@@ -8,7 +8,7 @@ import sys
 from .spicedata import DataError, read_wrdata
 
 
-def plot_episode(data_path, image_path, title="Escli episode, typical corner, schematic"):
+def plot_episode(data_path, image_path, title="Escli episode, typical corner, drawn core extracted"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

@@ -44,23 +44,23 @@ The rail starts by itself. While VFL sits above its reference (a gap under about
 
 ## Results
 
-The figures come from one `signoff run signoff/escli.toml` in the work tree on 2026-12-21 (38 minutes of wall time, 273 CPU-min on eight cores), at the tt, slow and fast corners of the specification, with the bench named beside each row. Benches that hold the power stage, the level shifters or the rail simulate those three cells on their extracted netlists (Magic, wiring capacitance) and every other block on its schematic; the Source column says which. The worst corner is shown. Two rows were fixed after that run, and their figures name the bench run that made them. `signoff/pending` lists every row not met.
+The figures come from one `.ci/run` in a fresh clone on 2026-12-21, whose `make check` took 30 minutes of wall time and 214 CPU-min on eight cores, at the tt, slow and fast corners of the specification, with the bench named beside each row. Benches that hold the power stage, the level shifters or the rail simulate those three cells on their extracted netlists (Magic, wiring capacitance) and every other block on its schematic; the Source column says which. The worst corner is shown. `signoff/pending` lists every row not met.
 
 | Row | Limit | Bench | Source | Figure | Margin | Met |
 |---|---|---|---|---|---|---|
-| Reservoir after one episode, typical | 5.4 to 6.3 V | episode, tt | extracted core | 5.87 V | 0.43 V | yes |
-| Reservoir after one episode, every corner | 5.4 to 6.3 V | episode | extracted core | 5.87 (tt) to 5.99 V (slow) | 0.31 V | yes |
-| Shots per episode | 4 to 20 | episode | extracted core | 8 (slow) to 12 (fast), 10 at tt | 4 shots | yes |
-| Efficiency, controller energy included | at least 55% (stretch 70% at tt) | episode | extracted core | 78.6% (slow), 80.0% at tt | 23.6 points | yes |
+| Reservoir after one episode, typical | 5.4 to 6.3 V | episode, tt | extracted core | 5.90 V | 0.40 V | yes |
+| Reservoir after one episode, every corner | 5.4 to 6.3 V | episode | extracted core | 5.76 (slow) to 5.93 V (fast) | 0.36 V | yes |
+| Shots per episode | 4 to 20 | episode | extracted core | 9 (slow) to 12 (fast), 10 at tt | 5 shots | yes |
+| Efficiency, controller energy included | at least 55% (stretch 70% at tt) | episode | extracted core | 78.6% (slow), 79.4% at tt | 23.6 points | yes |
 | Shots started by one clock edge | at most 1 | episode | extracted core | 1 | 0 | yes |
 | Shots started below 5.7 V | 0 | episode | extracted core | 0 | 0 | yes |
 | First-shot peak, 9 V into 1.6 V | 1.5 to 2.5 mA | shot | extracted core | 1.81 (fast) to 2.14 mA (slow), 1.98 at tt | 0.31 mA | yes |
-| Idle power at 8.5 V, typical | at most 300 nW (stretch 150) | idle, tt | extracted core | 241.6 nW | 58 nW | yes (stretch no) |
+| Idle power at 8.5 V, typical | at most 300 nW (stretch 150) | idle, tt | extracted core | 241.7 nW | 58 nW | yes (stretch no) |
 | Upper threshold | 8.55 to 9.45 V | thresholds | extracted core | 9.02 to 9.07 V | 0.38 V | yes |
-| Lower threshold | 5.7 to 6.3 V | thresholds | extracted core | 5.98 to 6.02 V (bench rerun at each corner after the divider fix) | 0.28 V | yes |
-| Thresholds at three sigma of mismatch | as above | thresholds, 30 samples at each corner | extracted core | slow: upper 8.86 to 9.20 V, lower 5.93 to 6.09 V (mean and three sigma, a rerun at slow after the divider fix) | 0.21 V | yes at slow |
-| Wake delay from PD release | at most 4 cycles | wake | extracted core | 3.01 to 3.02 | 0.98 cycles | yes |
-| Largest g5v0d10v5 gate-source voltage | at most 5.5 V | wake | extracted core | 5.17 V (slow; post script rerun on the run's records after its fix) | 0.33 V | yes |
+| Lower threshold | 5.7 to 6.3 V | thresholds | extracted core | 5.98 to 6.02 V | 0.28 V | yes |
+| Thresholds at three sigma of mismatch | as above | thresholds, 30 samples at each corner | extracted core | upper 8.86 (slow) to 9.21 V (tt), lower 5.90 (fast) to 6.08 V (slow) | 0.20 V | yes |
+| Wake delay from PD release | at most 4 cycles | wake | extracted core | 3.01 to 3.02 | 0.99 cycles | yes |
+| Largest g5v0d10v5 gate-source voltage | at most 5.5 V | wake | extracted core | 5.17 V (slow) | 0.33 V | yes |
 | Switch current in power-down | at most 1 uA | pd | extracted core | 0.9 nA (fast) | 0.999 uA | yes |
 | Power-down current from VDD, fast, 70 C | at most 20 nA | pd, fast | extracted core | 4.8 nA | 15.2 nA | yes |
 | Power-down current from the reservoir, fast, 70 C | at most 20 nA | pd, fast | extracted core | 11.8 nA | 8.2 nA | yes |
@@ -68,7 +68,7 @@ The figures come from one `signoff run signoff/escli.toml` in the work tree on 2
 | Model against transistors | at most 10% | model | | not built | | no |
 | Flow violations and slack | 0, and at least 0 ns | flow | | not built | | no |
 
-In that run the threshold mismatch rows gave no value in 11 of 90 samples, where the divider string's operating point had landed in a false solution of the resistor model (see the design failures), and the lower threshold read 6.32 V at slow for the same reason. The benches now start the string discharged, and the bench was run again at each corner and with its 30 samples at slow; the mismatch rows at tt and fast were not run again in the work tree before CI.
+Every one of the 90 mismatch samples of the thresholds bench gave both thresholds; the three-sigma figures are the mean and three standard deviations of 30 samples at each corner.
 
 The rows of the project's own, one or more for each design-review finding, are in `doc/design_review.rst`. On the extracted core three of them are not met and stand in `signoff/pending` with their attempts: the charge into VFL per shot (1.74 pC against 1.3), the divider shifter's energy per flip (4.21 pJ against 2) and the rail's droop over twenty shots at slow (320 mV against 300). They are budgets inside the plan, and the locked rows that depend on them (idle power, efficiency, function) are met. The planted fault that scales the on-time capacitor by 1.3 is caught by the first-shot peak row at tt and fast (up to 2.59 mA).
 
@@ -88,7 +88,7 @@ The rail starts by itself. The rail_startup bench charges the reservoir from 0 V
 
 ![Typical episode](doc/episode_tt.png)
 
-The episode plot is the episode bench at tt on the schematic of the first landing, drawn by `make episode`; it has not been redrawn since.
+The episode plot is the episode bench at tt from that CI run, with the drawn cells extracted, drawn by `escli.plot` as `make episode` does.
 
 ## Tools and set-up
 
