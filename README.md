@@ -119,7 +119,7 @@ While designing, run one bench at one corner: `signoff sim signoff/escli.toml BE
 
 ## Simulation notes
 
-Every transient runs at reltol 1e-4 and chgtol 1e-15 with the sparse solver KLU and the trapezoidal rule damped by xmu=0.45, and the whole-macro benches include `benches/step_guide.spice` (from `tools/step_guide.py`), which bounds the time step to 10 ns in the windows where the macro acts, the whole shot among them. At the default charge tolerance the kit's flip-flops jumped to their other state within one step, undamped steps rang on their internal nodes until the wake bench stalled at slow, and without the guide a long step inside the on-time dropped FIRE early; `doc/failures.md` has the details. No bench sets VFL by `.ic`: each whole-macro bench prints the rail gap that its operating point found. The comparator output latches start reading below, their power-up state.
+Every transient runs at reltol 1e-4 and chgtol 1e-15 with the sparse solver KLU and the trapezoidal rule damped by xmu=0.45 (the power stage and rail block benches integrate by gear), and the whole-macro benches include `benches/step_guide.spice` (from `tools/step_guide.py`), which bounds the time step to 10 ns in the windows where the macro acts, the whole shot among them. At the default charge tolerance the kit's flip-flops jumped to their other state within one step, undamped steps rang on their internal nodes until the wake bench stalled at slow, and without the guide a long step inside the on-time dropped FIRE early; `doc/failures.md` has the details. No bench sets VFL by `.ic`: each whole-macro bench prints the rail gap that its operating point found. The comparator output latches start reading below, their power-up state.
 
 ## Not built yet
 
