@@ -45,6 +45,15 @@ meas tran evdd integ pvdd from=219u to=419u
 let power_nw = (eres + evdd) / 200u * 1e9
 let reservoir_nw = eres / 200u * 1e9
 let vdd_nw = evdd / 200u * 1e9
+
+* static draw and energy per sample
+* The quiet stretch starts 40 us after the sample, once Cres has refilled through Rres.
+meas tran eres_quiet integ pres from=260u to=315u
+meas tran evdd_quiet integ pvdd from=260u to=315u
+let reservoir_static_nw = eres_quiet / 55u * 1e9
+let vdd_static_nw = evdd_quiet / 55u * 1e9
+let reservoir_sample_pj = (eres / 2 - eres_quiet * 100 / 55) * 1e12
+let vdd_sample_pj = (evdd / 2 - evdd_quiet * 100 / 55) * 1e12
 let gap = v(vres) - v(xb.xdut.vfl)
 meas tran gap_op_v find gap at=0
 meas tran gap_start find gap at=220u
@@ -53,5 +62,6 @@ let rail_drift_mv_per_period = (gap_end - gap_start) / 2 * 1e3
 meas tran fire_max_v max v(xb.xdut.fire) from=170u to=419u
 meas tran samples_seen_v max v(xb.xdut.sample) from=170u to=419u
 print power_nw reservoir_nw vdd_nw rail_drift_mv_per_period
+print reservoir_static_nw vdd_static_nw reservoir_sample_pj vdd_sample_pj
 .endc
 .end

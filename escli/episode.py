@@ -63,6 +63,7 @@ def measure_episode(time, vres, vbuf, inductor, fire, clock, pump, supply_curren
         "edge_shots_max": shots_per_period(clock_rises, fire_rises),
         "low_shots": sum(1 for value in reservoir_at_fire if value < low_limit),
         "vbuf_end_v": value_at(time, vbuf, stop),
+        "buffer_nj": buffer_gain * 1e9,
         "controller_nj": controller_energy * 1e9,
         "episode_us": (stop - start) * 1e6,
     }

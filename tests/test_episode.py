@@ -54,6 +54,7 @@ def test_known_episode():
     assert figures["vres_first_fire_v"] == pytest.approx(9.0, abs=1e-9)
     assert figures["episode_us"] == pytest.approx(414.0, rel=1e-9)
     assert figures["controller_nj"] == pytest.approx(0.03726, rel=1e-6)
+    assert figures["buffer_nj"] == pytest.approx(184.5, rel=1e-6)
 
 
 def test_pump_energy_is_spent_not_gained():
