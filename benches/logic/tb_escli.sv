@@ -4,17 +4,9 @@
 
 module tb_escli;
 
-  // analog timing and thresholds
+  // The model's comparators and timers answer the sequencer. Its block figures here are the
+  // design targets, because the bench checks the logic and no corner applies to it.
   localparam real Period = 100_000.0;
-  localparam real Window = 2_200.0;
-  localparam real Answer = 100.0;
-  localparam real DecidedFall = 5.0;
-  localparam real OnTime = 4_100.0;
-  localparam real OnTimeMax = 6_200.0;
-  localparam real Upper = 9.0;
-  localparam real Lower = 6.0;
-  localparam real ShotStep = 0.3;
-  localparam real PumpRise = 0.05;
   localparam real Slack = 10.0;
   localparam real Settle = 10.0;
 
@@ -22,55 +14,25 @@ module tb_escli;
 
   logic clk = 1'b0;
   logic pd;
-  logic hold;
-  logic sample_raw, strobe_raw, fire_raw, armed_raw;
-  logic [3:0] isolated_in;
-  logic [3:0] unpowered = 4'b1111;
-  logic sample, strobe, fire, armed;
-  logic win_done = 1'b0;
-  logic decided = 1'b0;
-  logic above_hi = 1'b0;
-  logic above_lo = 1'b0;
-  logic ton_done = 1'b0;
-  logic tmax_done = 1'b0;
+  logic armed;
 
-  escli_aon aon (
-      .clk       (clk),
-      .pd        (pd),
-      .hold      (hold),
-      .sample_raw(isolated_in[3]),
-      .strobe_raw(isolated_in[2]),
-      .fire_raw  (isolated_in[1]),
-      .armed_raw (isolated_in[0]),
-      .sample    (sample),
-      .strobe    (strobe),
-      .fire      (fire),
-      .armed     (armed)
+  escli_model model (
+      .clk  (clk),
+      .pd   (pd),
+      .armed(armed)
   );
 
-  escli_sequencer sequencer (
-      .clk      (clk),
-      .hold     (hold),
-      .win_done (win_done),
-      .decided  (decided),
-      .above_hi (above_hi),
-      .above_lo (above_lo),
-      .ton_done (ton_done),
-      .tmax_done(tmax_done),
-      .sample   (sample_raw),
-      .strobe   (strobe_raw),
-      .fire     (fire_raw),
-      .armed    (armed_raw)
-  );
-
-  // The header removes the sequencer's supply while PD is high, so its outputs carry anything.
-  // The supply decays for microseconds while HOLD sets in a gate delay, so the bench lets 10 ns pass.
-  logic supply_off = 1'b1;
-
-  always @(posedge pd) supply_off <= #10 1'b1;
-  always @(negedge pd) supply_off = 1'b0;
-
-  assign isolated_in = supply_off ? unpowered : {sample_raw, strobe_raw, fire_raw, armed_raw};
+  wire hold = model.hold;
+  wire sample = model.sample;
+  wire strobe = model.strobe;
+  wire fire = model.fire;
+  wire sample_raw = model.sample_raw;
+  wire strobe_raw = model.strobe_raw;
+  wire fire_raw = model.fire_raw;
+  wire armed_raw = model.armed_raw;
+  wire decided = model.decided;
+  wire above_hi = model.above_hi;
+  wire above_lo = model.above_lo;
 
   int failures = 0;
   int unknown_outputs = 0;
@@ -83,102 +45,39 @@ module tb_escli;
   // clock
   always #(Period / 2) clk = ~clk;
 
-  // reservoir
-  real level = 8.5;
-  real level_time = 0.0;
-  real pump_rate = 0.0;
-
+  // reservoir, held by a pump that lifts it by the given step each period
   function automatic real reservoir();
-    return level + pump_rate * ($realtime - level_time) / Period;
+    model.advance();
+    return model.v_res;
   endfunction
 
   task automatic set_reservoir(real volts, real rise_per_period);
-    level = volts;
-    level_time = $realtime;
-    pump_rate = rise_per_period;
+    model.set_reservoir(volts);
+    model.pump_current = rise_per_period * model.CRes / (Period * 1e-9);
   endtask
 
-  // window timer
+  // stuck timers
   window_mode_t window_mode = WindowNormal;
-  int window_run = 0;
-
-  task automatic window_timer(int run);
-    #(Window);
-    if (sample === 1'b1 && run == window_run && window_mode == WindowNormal) win_done = 1'b1;
-  endtask
-
-  always @(posedge sample) begin
-    window_run++;
-    fork
-      window_timer(window_run);
-    join_none
-  end
-
-  always @(negedge sample) begin
-    window_run++;
-    if (window_mode != WindowStuckHigh) win_done = 1'b0;
-  end
-
-  // comparators
-  // OUTP keeps the previous decision until the latch has answered, as the SR latches do.
-  int strobe_run = 0;
-
-  task automatic comparator(int run);
-    real volts;
-    #(Answer - 1.0);
-    if (strobe !== 1'b1 || run != strobe_run) return;
-    volts = reservoir();
-    above_hi = volts > Upper;
-    above_lo = volts > Lower;
-    #1.0;
-    if (strobe === 1'b1 && run == strobe_run) decided = 1'b1;
-  endtask
-
-  always @(posedge strobe) begin
-    strobe_run++;
-    fork
-      comparator(strobe_run);
-    join_none
-  end
-
-  always @(negedge strobe) begin
-    strobe_run++;
-    decided <= #(DecidedFall) 1'b0;
-  end
-
-  // on-time generators
   logic ton_stuck = 1'b0;
   logic tmax_stuck = 1'b0;
-  int shot_run = 0;
 
-  task automatic on_time(int run);
-    fork
-      begin
-        #(OnTime);
-        if (fire === 1'b1 && run == shot_run && !ton_stuck) ton_done = 1'b1;
-      end
-      begin
-        #(OnTimeMax);
-        if (fire === 1'b1 && run == shot_run && !tmax_stuck) tmax_done = 1'b1;
-      end
-    join
+  task automatic set_window(window_mode_t mode);
+    window_mode = mode;
+    case (mode)
+      WindowStuckLow:  force model.win_done = 1'b0;
+      WindowStuckHigh: force model.win_done = 1'b1;
+      default:         release model.win_done;
+    endcase
   endtask
 
-  always @(posedge fire) begin
-    shot_run++;
-    fork
-      on_time(shot_run);
-    join_none
-  end
-
-  always @(negedge fire) begin
-    shot_run++;
-    ton_done = 1'b0;
-    tmax_done = 1'b0;
-  end
-
-  // reservoir steps down by one shot
-  always @(posedge fire) set_reservoir(reservoir() - ShotStep, pump_rate);
+  task automatic set_ramps(logic on_time_stuck, logic maximum_stuck);
+    ton_stuck = on_time_stuck;
+    tmax_stuck = maximum_stuck;
+    if (on_time_stuck) force model.ton_done = 1'b0;
+    else release model.ton_done;
+    if (maximum_stuck) force model.tmax_done = 1'b0;
+    else release model.tmax_done;
+  endtask
 
   // reference state, updated at each decision
   logic armed_expected = 1'b0;
@@ -253,7 +152,7 @@ module tb_escli;
     if (hold !== 1'b0) fail("shot during hold");
     if (window_mode != WindowNormal) fail("shot with the window timer stuck");
     if (decision_time < clock_rise) fail("shot without a decision in this period");
-    else if (decision_volts <= Lower)
+    else if (decision_volts <= model.lower_v)
       fail($sformatf("shot with the reservoir at %.3f V, below the lower threshold", decision_volts));
   end
 
@@ -264,12 +163,13 @@ module tb_escli;
       // isolation ends the shot
     end else if (!shot_ton_stuck) begin
       ends_on_time++;
-      if (width < OnTime - Slack || width > OnTime + Slack)
-        fail($sformatf("shot of %.1f ns, expected the on-time of %.1f ns", width, OnTime));
+      if (width < model.ontime_ns - Slack || width > model.ontime_ns + Slack)
+        fail($sformatf("shot of %.1f ns, expected the on-time of %.1f ns", width, model.ontime_ns));
     end else if (!shot_tmax_stuck) begin
       ends_max++;
-      if (width < OnTimeMax - Slack || width > OnTimeMax + Slack)
-        fail($sformatf("shot of %.1f ns with TON_DONE stuck, expected %.1f ns", width, OnTimeMax));
+      if (width < model.ontime_max_ns - Slack || width > model.ontime_max_ns + Slack)
+        fail($sformatf("shot of %.1f ns with TON_DONE stuck, expected %.1f ns", width,
+                       model.ontime_max_ns));
     end else begin
       ends_clock++;
       if ($realtime - clock_rise > Slack)
@@ -337,7 +237,8 @@ module tb_escli;
   // scenario
   initial begin
     int periods;
-    // power-up in power-down, sequencer state unknown
+    // power-up in power-down, unpowered outputs high so the isolation has work to do
+    model.unpowered = 4'b1111;
     #1 pd = 1'b1;
     #1000;
     check_outputs("power-down, before any clock", 1'b1);
@@ -346,7 +247,7 @@ module tb_escli;
     check_outputs("power-down, clock running", 1'b1);
 
     // release and a whole episode
-    set_reservoir(8.8, PumpRise);
+    set_reservoir(8.8, 0.05);
     release_power_down();
     periods = 0;
     while (armed !== 1'b1 && periods < 20) begin
@@ -369,39 +270,36 @@ module tb_escli;
     wait_periods(2);
     if (armed !== 1'b1) fail("no episode for the stuck timer cases");
     @(negedge clk);
-    ton_stuck = 1'b1;
+    set_ramps(1'b1, 1'b0);
     wait_periods(2);
     @(negedge clk);
-    tmax_stuck = 1'b1;
+    set_ramps(1'b1, 1'b1);
     wait_periods(3);
     @(negedge clk);
-    ton_stuck = 1'b0;
-    tmax_stuck = 1'b0;
+    set_ramps(1'b0, 1'b0);
     wait_periods(1);
 
     // stuck window timer, low and then high
     set_reservoir(9.2, 0.0);
     @(negedge clk);
-    window_mode = WindowStuckLow;
+    set_window(WindowStuckLow);
     repeat (4) begin
       wait_periods(1);
       stuck_window_periods++;
     end
     // a new WIN_DONE edge while SAMPLE is high would be a real window, so stick it between samples
     do @(negedge clk); while (sample_raw !== 1'b0);
-    window_mode = WindowStuckHigh;
-    win_done = 1'b1;
+    set_window(WindowStuckHigh);
     repeat (3) begin
       wait_periods(1);
       stuck_window_periods++;
     end
     @(negedge clk);
-    window_mode = WindowNormal;
-    win_done = 1'b0;
+    set_window(WindowNormal);
     wait_periods(3);
 
     // power-down in the middle of a shot, unpowered outputs unknown this time
-    unpowered = 4'bxxxx;
+    model.unpowered = 4'bxxxx;
     set_reservoir(9.2, 0.3);
     wait_periods(2);
     @(posedge fire);
