@@ -73,7 +73,12 @@ if td2 - ts2 > td1 - ts1
   let cmp_decide_ns = (td2 - ts2)*1e9
 end
 let cmp_energy_fj = -ivdd_avg*vsup*2u*1e15
-print cmp_decide_ns cmp_order_ns cmp_energy_fj
+
+* DECIDED's fall after STROBE's, which the flow's constraints take as the comparator's reset
+meas tran tsf1 when v(strobe)=$mid fall=1
+meas tran tdf1 when v(decided)=$mid fall=1
+let cmp_reset_ns = (tdf1 - tsf1)*1e9
+print cmp_decide_ns cmp_order_ns cmp_energy_fj cmp_reset_ns
 
 * offset by bisection on INP, first strobe only
 * results cross from each run's plot to the const plot through a shell variable
