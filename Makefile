@@ -4,13 +4,14 @@ PYTHON ?= python3
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all check test signoff episode crossings clean
+.PHONY: all check test signoff episode model crossings clean
 
 all: logic gmid benches/step_guide.spice
 
 include mk/gmid.mk
 include mk/logic.mk
 include mk/layout.mk
+include mk/datasheet.mk
 
 benches/step_guide.spice: tools/step_guide.py
 	$(PYTHON) tools/step_guide.py $@
@@ -31,6 +32,11 @@ check: logic gmid test signoff
 episode: logic
 	signoff sim signoff/escli.toml episode --corner tt
 	$(PYTHON) -m escli.plot build/signoff/escli.sim.episode/spec/episode/tt/episode.dat doc/episode_tt.png
+
+# The model bench at tt (block runs, one second of harvesting, one transistor episode) and its plot
+model: logic layout benches/step_guide.spice
+	signoff sim signoff/escli.toml model --corner tt --samples 0
+	$(PYTHON) -m escli.datasheet model-second build/signoff/escli.sim.model doc/model_second.png
 
 clean:
 	rm -rf build

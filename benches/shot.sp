@@ -39,6 +39,9 @@ set num_threads=1
 save v(vres) v(vbuf) i(vil) v(fire) v(switch_gate) v(vfl) v(ton_done) v(lx)
 tran 10n 250u 0 1u
 let il = i(vil)
+set wr_singlescale
+set wr_vecnames
+wrdata shot.dat v(switch_gate) v(lx) il v(vres) v(vfl) v(fire)
 meas tran peak max il
 let peak_ma = peak * 1e3
 meas tran fire_on when v(fire)=0.9 rise=1

@@ -54,13 +54,16 @@ and the changes that followed were reviewed again by reading. That round gave DR
      - DECIDED from each StrongARM before its SR latch; ARMED captured on DECIDED's rise and
        FIRE clocked on its fall.
      - Row ``comparator_order`` (comparator bench); the logic bench's flip on the last
-       period; rows ``no_shot_below_lower`` and ``one_shot_per_edge`` (episode bench).
+       period; rows ``no_shot_below_lower`` and ``one_shot_per_edge`` (episode bench). The
+       flow times WIN_DONE and DECIDED as clocks, with the path from armed to FIRE inside
+       DECIDED's high time (rows ``flow_slack_slow`` and ``flow_slack_fast``), and the
+       planted fault ``fire_on_decided_rise`` must fail ``logic_bench``.
    * - DR5
      - A gated bias line needs 3 us to restart, which stretches the window and lengthens
        the on-time to a 3.2 mA peak.
      - serious
-     - Bias lines run whenever the hold is clear, consumers are switched. The lines get
-       their own release (BIAS_HOLD) two periods before the first sample.
+     - Bias lines run whenever PD is low, consumers are switched. The lines start as PD
+       falls, over two periods before the first sample (DR22).
      - Timers bench (bias, window and both on-times over the sample-to-fire sequence), rows
        ``window_time``, ``ontime_max_time``, ``ramp_delay``; the shot bench samples after a
        wake from power-down.
@@ -99,9 +102,10 @@ and the changes that followed were reviewed again by reading. That round gave DR
      - minor
      - Every CLK rise clears SAMPLE and FIRE; a second ramp from PB2 ends any shot at about
        6 us.
-     - Row ``ontime_max_time`` (timers bench); the logic bench's stuck TON_DONE, stuck
-       TMAX_DONE and stuck WIN_DONE cases. Shot benches with the timers stuck are not
-       built yet and are listed as pending.
+     - Row ``ontime_max_time`` (timers bench); rows ``stuck_ton_conduction``,
+       ``stuck_ton_peak``, ``stuck_window_no_shot`` and ``stuck_window_sample`` (shot_stuck
+       bench, slow); the logic bench's stuck TON_DONE, stuck TMAX_DONE and stuck WIN_DONE
+       cases.
    * - DR11
      - The MIM corner alone uses the whole 15% on-time allowance.
      - minor

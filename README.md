@@ -44,7 +44,7 @@ The rail starts by itself. While VFL sits above its reference (a gap under about
 
 ## Results
 
-The figures come from one `.ci/run` in a fresh clone on 2026-12-21, whose `make check` took 30 minutes of wall time and 214 CPU-min on eight cores, at the tt, slow and fast corners of the specification, with the bench named beside each row. Benches that hold the power stage, the level shifters or the rail simulate those three cells on their extracted netlists (Magic, wiring capacitance) and every other block on its schematic; the Source column says which. The worst corner is shown. `signoff/pending` lists every row not met.
+The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the corners and three sigma, the real-number model's second of harvesting, the sequencer's flow and the plots, each figure with the run that made it. The table below holds the specification's rows. The figures come from one `.ci/run` in a fresh clone on 2026-12-21, whose `make check` took 30 minutes of wall time and 214 CPU-min on eight cores, at the tt, slow and fast corners of the specification, with the bench named beside each row. Benches that hold the power stage, the level shifters or the rail simulate those three cells on their extracted netlists (Magic, wiring capacitance) and every other block on its schematic; the Source column says which. The worst corner is shown. `signoff/pending` lists every row not met.
 
 | Row | Limit | Bench | Source | Figure | Margin | Met |
 |---|---|---|---|---|---|---|
@@ -65,12 +65,22 @@ The figures come from one `.ci/run` in a fresh clone on 2026-12-21, whose `make 
 | Power-down current from VDD, fast, 70 C | at most 20 nA | pd, fast | extracted core | 4.8 nA | 15.2 nA | yes |
 | Power-down current from the reservoir, fast, 70 C | at most 20 nA | pd, fast | extracted core | 11.8 nA | 8.2 nA | yes |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | logic (Icarus) | RTL | 0 and 0 | 0 | yes |
-| Model against transistors | at most 10% | model | | not built | | no |
-| Flow violations and slack | 0, and at least 0 ns | flow | | not built | | no |
+| Model against transistors, energy per episode | at most 10% | model, tt | model and extracted core | 1.25% (191.4 against 189.0 nJ) | 8.75 points | yes |
+| Flow routing violations | 0 | flow | routed sequencer | 0 | 0 | yes |
+| Flow worst slack, 5% derate | at least 0 ns | flow | routed sequencer | 0.422 ns at slow, 0.142 ns at fast | 0.142 ns | yes |
 
 Every one of the 90 mismatch samples of the thresholds bench gave both thresholds; the three-sigma figures are the mean and three standard deviations of 30 samples at each corner.
 
-The rows of the project's own, one or more for each design-review finding, are in `doc/design_review.rst`. On the extracted core three of them are not met and stand in `signoff/pending` with their attempts: the charge into VFL per shot (1.74 pC against 1.3), the divider shifter's energy per flip (4.21 pJ against 2) and the rail's droop over twenty shots at slow (320 mV against 300). They are budgets inside the plan, and the locked rows that depend on them (idle power, efficiency, function) are met. The planted fault that scales the on-time capacitor by 1.3 is caught by the first-shot peak row at tt and fast (up to 2.59 mA).
+The rows of the project's own, one or more for each design-review finding, are in `doc/design_review.rst`. On the extracted core three of them are not met and stand in `signoff/pending` with their attempts: the charge into VFL per shot (1.74 pC against 1.3), the divider shifter's energy per flip (4.21 pJ against 2) and the rail's droop over twenty shots at slow (320 mV against 300). They are budgets inside the plan, and the locked rows that depend on them (idle power, efficiency, function) are met. Four planted faults, each a patch that `signoff run` applies to a copy, must fail a named row:
+
+| Fault | Slip | Row that catches it |
+|---|---|---|
+| `ontime_cap_scaled` | on-time capacitor drawn 1.3 times too large | `first_shot_peak`, up to 2.59 mA at tt and fast |
+| `divider_unit_short` | the string unit between the taps drawn 106 um long instead of 136 | `threshold_lower`, 6.43 V at tt |
+| `fire_on_decided_rise` | FIRE clocked on DECIDED's rise instead of its fall | `logic_bench`, 5 failures |
+| `layout_switch_half_fingers` (core configuration) | outer switch drawn with half its fingers | `switch_resistance` and LVS |
+
+The divider fault also moves the model. Run once by hand with the patch in a copy (`signoff sim`, tt), the model bench took a lower threshold of 6.43 V from its block runs and printed 165.9 nJ per episode in 9 shots against 191.4 nJ in 11 without the patch, while the transistor episode moved to 163.4 nJ in 8 shots, so `model_agreement` still held (1.50%).
 
 The rail starts by itself. The rail_startup bench charges the reservoir from 0 V with the 220 nA pump, VDD and IBIAS present, and again with the reservoir at 10 V before VDD and IBIAS come up. The gap passes 6 V of reservoir at 3.98 V at fast (4.97 V at slow), ends between 4.10 and 5.08 V, at most 0.34 nC crosses LX, and the reservoir ends above 10.03 V.
 
@@ -92,11 +102,14 @@ The episode plot is the episode bench at tt from that CI run, with the drawn cel
 
 ## Tools and set-up
 
-The project needs `signoff`, the workplace's sign-off command, together with ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`. Python 3.11 with pytest runs the tests, matplotlib draws the plot, and gdstk draws the layout.
+The project needs `signoff`, the workplace's sign-off command, together with ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`. Python 3.11 with pytest runs the tests, matplotlib draws the plot, and gdstk draws the layout.
 
 The commands of the usual work:
 
 - `make episode` runs one episode at the typical corner and writes `doc/episode_tt.png` (reservoir, buffer and inductor current).
+- `make model` runs the model bench at tt (block runs, the model's episode and second, one transistor episode) and draws `doc/model_second.png`.
+- `make datasheet-plots RUN=FOLDER` draws the datasheet's plots from the folder of a whole `signoff run` (default `build/signoff/escli`).
+- `bash flow/run.sh` takes the sequencer through the stock OpenROAD flow into `build/flow/` and prints its violations and slack.
 - `make layout` draws the core cells into `build/gds/` and their plots into `doc/`. It needs the Python package gdstk.
 - `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.md`. At the last run only the two budget rows of the drawn core that are also pending were missed there.
 - `make check` builds the logic, the gm/ID tables, the time-step guide and the layout from source, runs the tests, and runs `signoff run` on every configuration in `signoff/`. CI runs `.ci/run`, which installs what it needs, calls `make check` and prints its wall time.
@@ -109,18 +122,20 @@ While designing, run one bench at one corner: `signoff sim signoff/escli.toml BE
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and `escli_top` |
 | `rtl/` | the sequencer and the always-on hold in SystemVerilog |
+| `model/` | the real-number model and its run harness |
+| `flow/` | the OpenROAD flow script, its configuration and constraints |
 | `benches/` | ngspice decks, the Icarus logic bench, and the bench harnesses |
-| `escli/` | measurements that need more than a meas line, and the netlist converter |
+| `escli/` | measurements that need more than a meas line, the model bench, the flow's report reader, the datasheet plots and the netlist converter |
 | `tools/` | synthesis, gm/ID sweeps, the time-step guide generator, the core layout and the crossings runner |
 | `crossings/` | the configuration with the crossing corners, run outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures and plots |
+| `doc/` | datasheet, design review, design failures and plots |
 | `tests/` | known-answer tests; `tests/cases/` holds their inputs and the planted faults |
 
 ## Simulation notes
 
 Every transient runs at reltol 1e-4 and chgtol 1e-15 with the sparse solver KLU and the trapezoidal rule damped by xmu=0.45 (the power stage and rail block benches integrate by gear), and the whole-macro benches include `benches/step_guide.spice` (from `tools/step_guide.py`), which bounds the time step to 10 ns in the windows where the macro acts, the whole shot among them. At the default charge tolerance the kit's flip-flops jumped to their other state within one step, undamped steps rang on their internal nodes until the wake bench stalled at slow, and without the guide a long step inside the on-time dropped FIRE early; `doc/failures.md` has the details. No bench sets VFL by `.ic`: each whole-macro bench prints the rail gap that its operating point found. The comparator output latches start reading below, their power-up state.
 
-## Not built yet
+## Open items
 
-The real-number model, the OpenROAD flow on the sequencer, the datasheet, and the planted faults in the logic and the model-facing circuit are not built. They, and every row not met yet, are listed in `signoff/pending`.
+Every row not met and every finding left open is listed, with its figure, in `signoff/pending`.

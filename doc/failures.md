@@ -90,7 +90,7 @@ Its 2 nA diode took microseconds to charge the mirror gates, so DONE came 2.3 us
 In the first whole episode (tt, reltol 1e-3) HOLD cleared one period early and SAMPLE rose on a falling clock edge, so the macro fired before it had sampled. A lone flop at 2 ps steps behaves, and both methods of integration go wrong at long steps in one case or another. The cause is the solver: ngspice counts truncation error in charge, so a logic node with femtofarads can jump in one 15 ns step to the other stable state of its latch. We now run every deck at reltol 1e-4, and the whole-macro benches include a source (benches/step_guide.spice, from tools/step_guide.py) whose corners every 10 ns bound the step where the macro acts. With both, HOLD, SAMPLE and FIRE follow their clocks at tt, slow and fast (aon and sequencer decks in the integration work folder).
 
 ### Hold chain and sequencer released on the edge they sample
-Two flops on one clock edge shifted a zero into HOLD, and HOLD released the sequencer's reset 2 ns after the CLK rise that also clocks SAMPLE, so a slow solver step let SAMPLE through on the release. The hold chain now takes alternate edges (rise, fall, rise, fall), HOLD clears on the fall after the second rise and the first sample still comes on the third rise. The bias lines get their own BIAS_HOLD from the first flop, so they have two periods to settle (shot bench, tt).
+Two flops on one clock edge shifted a zero into HOLD, and HOLD released the sequencer's reset 2 ns after the CLK rise that also clocks SAMPLE, so a slow solver step let SAMPLE through on the release. The hold chain now takes alternate edges (rise, fall, rise, fall), HOLD clears on the fall after the second rise and the first sample still comes on the third rise. The bias lines got their own release from the first flop, so they had two periods to settle (shot bench, tt). They now follow PD itself, which gives them longer still.
 
 ### FIRE's reset released 0.3 ns after DECIDED rose
 FIRE's period clear was SAMPLE, which falls just after DECIDED rises, and at 20 ns steps the simulator clocked FIRE on the rising edge. The clear is now the sample window before WIN_DONE, released about 15 ns before DECIDED rises, and a FIRE left on by stuck timers still ends at the next CLK rise (logic bench in Icarus, sequencer deck at tt, slow and fast).
@@ -120,3 +120,14 @@ From an 8.95 V start the operating point put VFL 1.24 V below the reservoir, and
 
 ### Two microamps of inductor current in power-down
 The pd and hold benches read 2.0 uA of inductor current at tt and slow while the reservoir supplied 4.7 nA. The .ic on the 100 nF buffer held it by a 1e10 S conductance through the operating point and left microamps in the inductor, which rang with the 10 pF at LX. The buffer is now held by a 1.6 V source in both benches and the current through LX reads 0.01 to 0.6 nA, the buffer's leakage into the freewheel device (pd and hold benches, three corners).
+
+## Model and flow
+
+### The model bench dropped a finished transistor episode
+The first model bench run at tt ended with an error after its 23-minute transistor episode. The episode deck stops at the end of the episode with `stop when`, which ngspice reports as an interrupted simulation, and the bench took that line for a failed run. Only ngspice's error lines void a block run now (model bench, tt).
+
+### One DECIDED high time could not serve both corners
+DECIDED falls 0.22 ns after STROBE at fast and 0.51 ns at slow, so its high time is close to the sequencer's own clear path from DECIDED to STROBE. A high time short enough for fast (under about 0.85 ns) fails the half-cycle path from armed to FIRE at slow (1.0 ns gave -0.10 ns there). The constraints now give each corner its own high time, 0.7 and 2.0 ns, and the timing run checks that the shortest clear path plus the comparator's reset covers it (flow bench).
+
+### The stock power grid refused a 30 um core
+A 50 x 50 um die with a 30 um core stopped the flow's power grid with PDN-0185, because its first met4 and met5 straps need about 29 um of core on each side. The die is 60 x 60 um with a 40 um core (flow bench).

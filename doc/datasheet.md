@@ -1,0 +1,173 @@
+# Escli energy-shot transfer macro
+
+Escli is a SKY130 hard macro that empties the 10 nF reservoir of a MEMS electrostatic harvester into a 100 nF buffer through an off-chip 15 mH inductor. It samples the reservoir once per 10 kHz clock. When the reservoir reads above 9 V an episode starts, and each clock period then fires one inductive shot of about 2 mA until the reservoir reads below 6 V. Between episodes the controller idles on about 240 nW while the harvester's charge pump lifts the reservoir again.
+
+The macro moves energy by multiple energy-shot transfer (Smart power management silicon integrated interfaces for capacitive vibration energy harvesters, section 3.6). A fixed on-time of about 4.2 us bounds the inductor current, so a small high-side switch, a nanoamp controller and a freewheeling junction move the reservoir's charge in about ten packets. The switch is a g5v0d10v5 PMOS with a cascode, driven from a floating rail that sits about 4.6 V below the reservoir, so no gate sees more than 5.5 V while the drains see 10 V. The freewheel path is the drain junction of a grounded-gate g5v0d10v5 NMOS.
+
+## Features
+
+- Harvester reservoir from 0 to 10 V, buffer from 1.6 to 2.6 V, no trimming.
+- Thresholds at 9 V and 6 V from one res_xhigh_po string, switched onto the reservoir for a 2.3 us window per clock, and two clocked StrongARM latches against a 0.9 V reference.
+- One shot per clock edge at most, and none below the lower threshold or in power-down.
+- Controller idle power 242 nW at 8.5 V, of which 189 nW come from the reservoir.
+- Episode efficiency of 78.6 to 81.1% over the corners, with the controller's energy included.
+- A floating rail with one stable state, which starts by itself as the reservoir charges from 0 V.
+- Power-down leakage of 4.8 nA from VDD and 11.8 nA from the reservoir at fast and 70 C.
+- Power stage, level shifter and floating rail drawn and extracted. The sequencer is synthesised SystemVerilog in sky130_fd_sc_hd cells, behind a header that is off in power-down.
+
+## Ports
+
+| Port | Direction | Range | Use |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | controller supply |
+| VSS | ground | 0 V | substrate and return |
+| VRES | supply | 0 to 10 V | reservoir, 10 nF off the macro |
+| LX | inout | -0.8 to 10 V | switch node to the inductor |
+| CLK | input | VDD logic | 10 kHz clock |
+| VREF | input | 0.9 V | reference, no DC load |
+| IBIAS | input | 10 nA into the pin | bias, into a diode-connected NMOS |
+| PD | input | VDD logic | power-down, active high |
+| ARMED | output | VDD logic | high during an episode |
+
+## Application circuit
+
+```
+ harvester pump ──► VRES ─┬─ 10 nF ── VSS
+  (220 nA, 10 V clamp)    │
+                        Escli ── LX ─┬─ 15 mH, 60 ohm ──► buffer ─┬─ 100 nF ── VSS
+                          │          └─ 10 pF board             └─ load (1.6 to 2.6 V)
+ VDD 1.8 V, CLK 10 kHz, VREF 0.9 V, IBIAS 10 nA, PD
+```
+
+| Component | Value | Note |
+|---|---|---|
+| Reservoir | 10 nF | lifted from 6 to 9 V by the pump in about 136 ms |
+| Inductor | 15 mH, 60 ohm | off chip |
+| Buffer | 100 nF | its load keeps it between 1.6 and 2.6 V |
+| LX board capacitance | 10 pF | as in every bench |
+| VREF source | 0.9 V through 10 kohm | the latches draw no DC current |
+
+The on-time is fixed by a current-starved ramp on a MIM capacitor. With the reservoir and buffer in series (9.09 nF) the tank has a characteristic impedance of 1.28 kohm, so 4.1 us from 9 V into 1.6 V give 2.0 mA. As the reservoir falls the peak falls with it, to about 1 mA on the last shot of an episode.
+
+## Operation in one clock period
+
+| Time after CLK rises | Event |
+|---|---|
+| 0 | SAMPLE rises. The divider switch closes and the window timer starts. |
+| 2.15 to 2.47 us (window_time, three corners) | WIN_DONE rises and the sequencer raises STROBE. Both latches decide. |
+| 5.6 to 14.3 ns after both latch outputs are final (comparator_order) | DECIDED rises. The sequencer updates armed from ABOVE_HI and ABOVE_LO and drops SAMPLE, and with it STROBE. |
+| DECIDED falls | If armed, FIRE rises, the switch closes and both on-time ramps start. |
+| 4.26 us later at tt | TON_DONE ends FIRE. The inductor freewheels into the buffer for about 12 us. |
+| 5.3 to 6.2 us (ontime_max_time) | TMAX_DONE ends a shot whose on-time ramp failed. A shot with both ramps stuck ends at the next SAMPLE. |
+
+After PD falls, the always-on hold keeps every enable low and the sequencer in reset until the clock falls after its second rise. The first sample comes on the third rise, and the first shot one period later, 3.0 clock cycles after release at every corner.
+
+## Electrical characteristics
+
+Every transistor figure below comes from the sign-off run of the release (`make check` in CI), at the tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C) corners. Benches that hold the power stage, the level shifters or the rail simulate those cells on their extracted netlists, so every whole-macro figure is marked "extracted core". Three sigma is the mean and three standard deviations of 30 mismatch samples at each corner.
+
+| Parameter | Conditions | Min | Typ (tt) | Max | Unit | Run | Source |
+|---|---|---|---|---|---|---|---|
+| Upper threshold | corners | 9.02 | 9.07 | 9.07 | V | thresholds | extracted core |
+| Upper threshold | three sigma, every corner | 8.86 | 9.05 (mean) | 9.21 | V | thresholds, 90 samples | extracted core |
+| Lower threshold | corners | 5.98 | 5.98 | 6.02 | V | thresholds | extracted core |
+| Lower threshold | three sigma, every corner | 5.90 | 5.99 (mean) | 6.08 | V | thresholds, 90 samples | extracted core |
+| Sample window | corners | 2.15 | 2.34 | 2.47 | us | timers | schematic |
+| Sample window | three sigma, tt | 2.17 | | 2.50 | us | timers, 30 samples | schematic |
+| On-time | three sigma, tt | 4.02 | 4.26 | 4.51 | us | timers, 30 samples | schematic |
+| Maximum on-time | corners | 5.27 | 5.75 | 6.15 | us | timers | schematic |
+| First-shot peak current | 9 V into 1.6 V | 1.81 (fast) | 1.98 | 2.14 (slow) | mA | shot | extracted core |
+| Switch and cascode resistance | at peak current | 74.7 (slow) | 81.6 | 95.1 (fast) | ohm | power_stage | extracted core |
+| Freewheel drop | 2 mA | 0.56 (fast) | 0.64 | 0.69 (slow) | V | power_stage | extracted core |
+| Shots per episode | 9 V to 6 V, buffer from 1.6 V | 9 (slow) | 10 | 12 (fast) | | episode | extracted core |
+| Reservoir after an episode | | 5.76 (slow) | 5.90 | 5.93 (fast) | V | episode | extracted core |
+| Efficiency | controller energy included | 78.6 (slow) | 79.4 | 81.1 (fast) | % | episode | extracted core |
+| Idle power | 8.5 V reservoir | | 241.7 | | nW | idle, tt | extracted core |
+| Idle power from the reservoir | 8.5 V reservoir | | 189.3 | | nW | idle, tt | extracted core |
+| Wake delay | PD release to first shot, reservoir at 10 V | 3.01 | 3.01 | 3.02 | cycles | wake | extracted core |
+| Largest g5v0d10v5 gate-source voltage | wake and first shots at 10 V | | 4.81 | 5.17 (slow) | V | wake | extracted core |
+| Largest g5v0d10v5 drain-source voltage | as above | | 10.04 | 10.05 (fast) | V | wake | extracted core |
+| Power-down current from VDD | fast, 70 C | | | 4.8 | nA | pd, fast | extracted core |
+| Power-down current from the reservoir | fast, 70 C, 10 V | | | 11.8 | nA | pd, fast | extracted core |
+| Rail gap, idle | 6 and 10 V | 3.99 (fast) | 4.59 | 4.97 (slow) | V | rail | extracted core |
+| Rail gap at 6 V during start-up | pump from 0 V | 3.98 (fast) | 4.59 | 4.97 (slow) | V | rail_startup | extracted core |
+
+## Harvesting over one second
+
+The real-number model, `model/escli_model.sv`, is the macro in its application circuit as a SystemVerilog model that Icarus Verilog runs. It keeps the reservoir and the buffer as two voltages. Between events they move on straight lines with the pump, the controller's draw and the load. Each shot moves charge in one step when FIRE falls, the on-phase from the series tank's closed-form current and the freewheel from the inductor's decay through the junction drop into the buffer. Its comparators, window and on-time timers answer the real `rtl/escli_sequencer.sv` and `rtl/escli_aon.sv`, so the model runs the same logic as the transistors. One second takes well under a second of CPU time.
+
+The model takes no number from an earlier run. The model bench (`python3 -m escli.model`) runs the project's own thresholds, timers, power stage and idle decks at the corner through signoff's header and netlist, with the drawn cells extracted, and passes their figures to the model:
+
+| Model parameter | Block run | tt |
+|---|---|---|
+| Upper and lower threshold | thresholds | 9.066 and 5.981 V |
+| Window, on-time, maximum on-time | timers | 2.339, 4.261 and 5.749 us |
+| Switch and cascode resistance | power_stage | 81.6 ohm |
+| Freewheel drop at 2 mA | power_stage | 0.636 V |
+| Gate charge into VFL per shot | power_stage | 1.74 pC |
+| Static draw from the reservoir and VDD | idle | 6.16 nA and 23.7 nW |
+| Energy per sample from the reservoir and VDD | idle, at 8.5 V | 13.7 and 2.86 pJ |
+
+The same bench then runs one transistor episode at tt (the episode deck) and the model's copy of it, which starts the reservoir at 8.95 V with 2.2 uA of pump until ARMED rises and the buffer at 1.6 V with no load. The model delivers 191.4 nJ to the buffer in 11 shots, the transistors 189.0 nJ in 10 shots, an error of 1.25% against the specification's 10%.
+
+Over one second the model starts just after an episode (reservoir at the lower threshold, buffer at 1.6 V) with the 220 nA pump, and the buffer's load draws 1 uA down to 1.6 V and is shunted above 2.6 V.
+
+| Figure over one second, tt | Model |
+|---|---|
+| Episodes | 6 |
+| Shots | 61 |
+| Energy from the pump | 1.637 uJ |
+| Energy delivered to the buffer | 1.146 uJ |
+| Energy per episode into the buffer | 190.9 nJ |
+| Controller energy, reservoir and VDD | 205.5 nJ |
+| Controller energy from VDD | 52.3 nJ |
+
+A charge from 6 to 9 V takes about 160 ms instead of the pump's 136 ms, because the controller draws about 22 nA from the reservoir at 8.5 V, most of it the divider's sample. The buffer receives 70% of the pump's energy over the second, and the controller takes 13%.
+
+![One second from the model](model_second.png)
+
+The model's second at tt from the same model bench: the reservoir climbs at 220 nA less the controller's draw, each episode steps it down to the lower threshold, and the buffer jumps and then drains into its load.
+
+## Plots
+
+![One episode at tt](episode_tt.png)
+
+An episode at tt, from the episode bench of the release run (extracted core): the reservoir steps down once per clock period while the buffer rises from 1.6 V.
+
+![The first shot at tt](first_shot.png)
+
+The first shot at tt, from the shot bench (extracted core): the switch gate swings from the reservoir to VFL, LX follows the reservoir while the switch conducts and falls to the freewheel drop after it opens, and the inductor current rises to 2 mA and decays linearly into the buffer.
+
+![Thresholds over mismatch](thresholds_mismatch.png)
+
+Both thresholds of every mismatch sample at the three corners, with the mean and three sigma of each corner.
+
+![Efficiency at each corner](efficiency_corners.png)
+
+Episode efficiency and shots per episode at each corner, against the specification's 55% and the stretch goal of 70%.
+
+![Drawn core](layout_core.png)
+
+The power stage, level shifter and floating rail, drawn by `tools/layout_core.py`.
+
+## Sequencer logic
+
+The sequencer and the always-on hold are synthesisable SystemVerilog. The sequencer clocks each flop on the event it waits for, because the macro has no fast clock: CLK toggles SAMPLE, WIN_DONE raises STROBE, DECIDED's rise updates armed from both comparators and clears SAMPLE and STROBE, and DECIDED's fall copies armed into FIRE. TON_DONE, TMAX_DONE and the next SAMPLE clear FIRE.
+
+The logic bench (`benches/logic/tb_escli.sv`, Icarus) runs the sequencer inside the model, whose comparators and timers answer it with the design targets (9 and 6 V, 2.2, 4.1 and 6.2 us). It checks an episode from arming to sleep, shots with TON_DONE stuck and with both ramps stuck, WIN_DONE stuck low and high, power-down in the middle of a shot and two releases from power-down, and it counts every unknown output after reset. It ends with 0 failures and 0 unknown outputs.
+
+`flow/run.sh` takes the sequencer through the kit's stock OpenROAD flow on sky130_fd_sc_hd with CORNERS = slow fast (Liberty ss_n40C_1v60 and ff_n40C_1v95; at 1.60 V the cells are slower cold than hot) and a 5% derate, then times the routed design at each corner alone. The constraints time CLK, WIN_DONE and DECIDED as 100 us clocks in their order within a period: WIN_DONE rises 2.0 us after CLK (the shortest window), and DECIDED 5 ns after that. DECIDED's high time is the race inside the sequencer between its clear of SAMPLE and STROBE and the path from armed to FIRE, so the constraints set it to 0.7 ns at fast and 2.0 ns at slow, and the timing run checks that the shortest path from DECIDED to STROBE plus the comparator's reset (0.22 and 0.51 ns, cmp_reset_ns of the comparator bench) covers it. ABOVE_HI and ABOVE_LO settle at least 1 ns before DECIDED rises.
+
+| Flow figure | Value |
+|---|---|
+| Cells | 4 flops and 7 gates, with clock, port and repair buffers and taps, 428 um2 |
+| Die | 60 x 60 um |
+| Routing violations | 0 |
+| Worst slack at slow, 5% derate | 0.422 ns (ABOVE_HI to armed, setup) |
+| Worst slack at fast, 5% derate | 0.142 ns (clear chain against DECIDED's high time) |
+
+The macro's own sequencer netlist comes from the project's Yosys script (`make logic`), so its cells differ from the flow's (nor3_1 for nor3_2, clkinv_1 for inv_1, and no buffers). The always-on hold is left out of the flow, because it sits on VDD while the sequencer sits on the header's VDDL, and the stock power grid would join them.
+
+## Limitations
+
+Three budget rows of the plan are not met on the extracted core and stand in `signoff/pending` with their attempts: the charge into VFL per shot (1.74 pC against 1.3), the divider shifter's energy per flip (4.21 pJ against 2) and the rail's droop over twenty shots at slow (320 mV against 300). The specification's rows that rest on them (idle power, efficiency and the episode's end) are met. The rail's start-up sink is shared with the boost units, so a rail that collapses during an episode recovers through the 40 nA boost alone. An active zero-threshold freewheel and a cold start-up circuit are not part of this macro.
