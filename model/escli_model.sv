@@ -3,7 +3,7 @@
 // We keep the reservoir and the buffer as two voltages that move slowly between events (pump,
 // controller draw, load) and in one step at the end of each shot. A shot's on-phase is the series
 // tank of reservoir, switch, inductor and buffer, solved in closed form from the two voltages at
-// FIRE; its freewheel is the inductor's decay into the buffer through the freewheel junction. The
+// FIRE. Its freewheel is the inductor's decay into the buffer through the freewheel junction. The
 // comparators, window and on-time timers answer the real sequencer and always-on hold, so the model
 // runs exactly the logic that the transistors run. Block figures arrive as plusargs.
 
@@ -24,7 +24,7 @@ module escli_model (
   localparam real PumpClamp = 10.0;
 
   // latch timing
-  // Only the order of events depends on these; no charge moves with them.
+  // Only the order of events depends on these, and no charge moves with them.
   localparam real DecideNs = 20.0;
   localparam real DecidedFallNs = 5.0;
   localparam real SupplyDecayNs = 10.0;

@@ -44,7 +44,7 @@ The rail starts by itself. While VFL sits above its reference (a gap under about
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the corners and three sigma, the real-number model's second of harvesting, the sequencer's flow and the plots, each figure with the run that made it. The table below holds the specification's rows. The figures come from one `.ci/run` in a fresh clone on 2026-12-21, whose `make check` took 30 minutes of wall time and 214 CPU-min on eight cores, at the tt, slow and fast corners of the specification, with the bench named beside each row. Benches that hold the power stage, the level shifters or the rail simulate those three cells on their extracted netlists (Magic, wiring capacitance) and every other block on its schematic; the Source column says which. The worst corner is shown. `signoff/pending` lists every row not met.
+The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the corners and three sigma, the real-number model's second of harvesting, the sequencer's flow and the plots, each figure with the run that made it. The table below holds the specification's rows. The figures come from one `.ci/run` in a fresh clone on 2026-12-21 (commit 7074ae0), whose `make check` took 50 minutes of wall time and about 265 CPU-min on eight cores, at the tt, slow and fast corners of the specification, with the bench named beside each row. Benches that hold the power stage, the level shifters or the rail simulate those three cells on their extracted netlists (Magic, wiring capacitance) and every other block on its schematic; the Source column says which. The worst corner is shown. `signoff/pending` lists every row not met.
 
 | Row | Limit | Bench | Source | Figure | Margin | Met |
 |---|---|---|---|---|---|---|
@@ -98,7 +98,7 @@ The rail starts by itself. The rail_startup bench charges the reservoir from 0 V
 
 ![Typical episode](doc/episode_tt.png)
 
-The episode plot is the episode bench at tt from that CI run, with the drawn cells extracted, drawn by `escli.plot` as `make episode` does.
+The episode plot is the episode bench at tt from that CI run, with the drawn cells extracted, drawn by `escli.plot` as `make episode` does. The datasheet's plots come from the same run through `make datasheet-plots`.
 
 ## Tools and set-up
 

@@ -64,7 +64,7 @@ After PD falls, the always-on hold keeps every enable low and the sequencer in r
 
 ## Electrical characteristics
 
-Every transistor figure below comes from the sign-off run of the release (`make check` in CI), at the tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C) corners. Benches that hold the power stage, the level shifters or the rail simulate those cells on their extracted netlists, so every whole-macro figure is marked "extracted core". Three sigma is the mean and three standard deviations of 30 mismatch samples at each corner.
+Every transistor figure below comes from the sign-off run of one `.ci/run` in a fresh clone on 2026-12-21 (commit 7074ae0), at the tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C) corners. Benches that hold the power stage, the level shifters or the rail simulate those cells on their extracted netlists, so every whole-macro figure is marked "extracted core". Three sigma is the mean and three standard deviations of 30 mismatch samples at each corner.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Run | Source |
 |---|---|---|---|---|---|---|---|
@@ -82,6 +82,8 @@ Every transistor figure below comes from the sign-off run of the release (`make 
 | Shots per episode | 9 V to 6 V, buffer from 1.6 V | 9 (slow) | 10 | 12 (fast) | | episode | extracted core |
 | Reservoir after an episode | | 5.76 (slow) | 5.90 | 5.93 (fast) | V | episode | extracted core |
 | Efficiency | controller energy included | 78.6 (slow) | 79.4 | 81.1 (fast) | % | episode | extracted core |
+| Conduction with TON_DONE stuck | slow | | | 6.10 | us | shot_stuck, slow | extracted core |
+| Peak current with TON_DONE stuck | slow | | | 2.80 | mA | shot_stuck, slow | extracted core |
 | Idle power | 8.5 V reservoir | | 241.7 | | nW | idle, tt | extracted core |
 | Idle power from the reservoir | 8.5 V reservoir | | 189.3 | | nW | idle, tt | extracted core |
 | Wake delay | PD release to first shot, reservoir at 10 V | 3.01 | 3.01 | 3.02 | cycles | wake | extracted core |
@@ -126,17 +128,17 @@ A charge from 6 to 9 V takes about 160 ms instead of the pump's 136 ms, because 
 
 ![One second from the model](model_second.png)
 
-The model's second at tt from the same model bench: the reservoir climbs at 220 nA less the controller's draw, each episode steps it down to the lower threshold, and the buffer jumps and then drains into its load.
+The model's second at tt from the model bench of that run: the reservoir climbs at 220 nA less the controller's draw, each episode steps it down to the lower threshold, and the buffer jumps and then drains into its load.
 
 ## Plots
 
 ![One episode at tt](episode_tt.png)
 
-An episode at tt, from the episode bench of the release run (extracted core): the reservoir steps down once per clock period while the buffer rises from 1.6 V.
+An episode at tt, from the episode bench of that run (extracted core): the reservoir steps down once per clock period while the buffer rises from 1.6 V.
 
 ![The first shot at tt](first_shot.png)
 
-The first shot at tt, from the shot bench (extracted core): the switch gate swings from the reservoir to VFL, LX follows the reservoir while the switch conducts and falls to the freewheel drop after it opens, and the inductor current rises to 2 mA and decays linearly into the buffer.
+The first shot at tt, from the shot bench of that run (extracted core): the switch gate swings from the reservoir to VFL, LX follows the reservoir while the switch conducts and falls to the freewheel drop after it opens, and the inductor current rises to 2 mA and decays linearly into the buffer.
 
 ![Thresholds over mismatch](thresholds_mismatch.png)
 
@@ -157,6 +159,8 @@ The sequencer and the always-on hold are synthesisable SystemVerilog. The sequen
 The logic bench (`benches/logic/tb_escli.sv`, Icarus) runs the sequencer inside the model, whose comparators and timers answer it with the design targets (9 and 6 V, 2.2, 4.1 and 6.2 us). It checks an episode from arming to sleep, shots with TON_DONE stuck and with both ramps stuck, WIN_DONE stuck low and high, power-down in the middle of a shot and two releases from power-down, and it counts every unknown output after reset. It ends with 0 failures and 0 unknown outputs.
 
 `flow/run.sh` takes the sequencer through the kit's stock OpenROAD flow on sky130_fd_sc_hd with CORNERS = slow fast (Liberty ss_n40C_1v60 and ff_n40C_1v95; at 1.60 V the cells are slower cold than hot) and a 5% derate, then times the routed design at each corner alone. The constraints time CLK, WIN_DONE and DECIDED as 100 us clocks in their order within a period: WIN_DONE rises 2.0 us after CLK (the shortest window), and DECIDED 5 ns after that. DECIDED's high time is the race inside the sequencer between its clear of SAMPLE and STROBE and the path from armed to FIRE, so the constraints set it to 0.7 ns at fast and 2.0 ns at slow, and the timing run checks that the shortest path from DECIDED to STROBE plus the comparator's reset (0.22 and 0.51 ns, cmp_reset_ns of the comparator bench) covers it. ABOVE_HI and ABOVE_LO settle at least 1 ns before DECIDED rises.
+
+The figures below come from the flow bench of the same CI run.
 
 | Flow figure | Value |
 |---|---|
