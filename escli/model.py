@@ -233,15 +233,21 @@ def main(argv=None):
                 handle.write(text)
             return folder, run_ngspice(folder)
 
-        # the episode is the long run, so it goes alongside the block runs
+        # The episode is the long run, so it goes alongside the block runs. A failed block run
+        # stops it, since nothing would read it.
         episode_folder, episode_process = start("episode", EPISODE_DECK)
-        blocks = {}
-        for name, (deck, names) in BLOCK_RUNS.items():
-            folder, process = start(name, deck)
-            blocks[name] = finish(process, folder, name)
-            need(blocks[name], names, name)
-        blocks["thresholds"].update(post.threshold_figures(os.path.join(args.dir, "thresholds"),
-                                                           args.vdd))
+        try:
+            blocks = {}
+            for name, (deck, names) in BLOCK_RUNS.items():
+                folder, process = start(name, deck)
+                blocks[name] = finish(process, folder, name)
+                need(blocks[name], names, name)
+            blocks["thresholds"].update(post.threshold_figures(
+                os.path.join(args.dir, "thresholds"), args.vdd))
+        except BaseException:
+            episode_process.kill()
+            episode_process.wait()
+            raise
         finish(episode_process, episode_folder, "episode")
         episode = post.episode_figures(episode_folder, args.vdd, 10e-9, 100e-9, 5.7)
 

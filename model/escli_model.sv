@@ -76,7 +76,6 @@ module escli_model (
   real buffer_energy = 0.0;
   real load_energy = 0.0;
   real clamp_energy = 0.0;
-  int samples = 0;
   int shots = 0;
 
   // slow terms up to now
@@ -199,7 +198,6 @@ module escli_model (
     advance();
     draw_reservoir(res_sample_c * v_res / idle_level_v, controller_res_energy);
     controller_vdd_energy += vdd_sample_j;
-    samples++;
     window_run++;
     fork
       window_timer(window_run);
@@ -255,9 +253,7 @@ module escli_model (
 
   // shot
   realtime fire_time;
-  real shot_peak = 0.0;
   real last_peak = 0.0;
-  real last_conduction = 0.0;
 
   always @(posedge fire) begin
     advance();
@@ -285,7 +281,7 @@ module escli_model (
   // LX swings from the buffer to the reservoir at turn-on, and that charge reaches the buffer.
   task automatic shot(real span);
     real c_eq, resistance, alpha, omega_d, drive, decay, charge, current, drop, freewheel_time;
-    real freewheel_charge, lx_charge, peak_time;
+    real freewheel_charge, lx_charge, peak_time, peak;
 
     c_eq = CRes * CBuf / (CRes + CBuf);
     resistance = switch_ohm + RInd;
@@ -297,8 +293,8 @@ module escli_model (
     charge = c_eq * drive * (1 - decay * ($cos(omega_d * span) + alpha / omega_d * $sin(omega_d * span)));
     current = drive / (omega_d * LInd) * decay * $sin(omega_d * span);
     peak_time = $atan(omega_d / alpha) / omega_d;
-    if (span < peak_time) shot_peak = current;
-    else shot_peak = drive / (omega_d * LInd) * $exp(-alpha * peak_time) * $sin(omega_d * peak_time);
+    if (span < peak_time) peak = current;
+    else peak = drive / (omega_d * LInd) * $exp(-alpha * peak_time) * $sin(omega_d * peak_time);
     lx_charge = CLx * drive;
 
     draw_reservoir(charge + lx_charge, shot_res_energy);
@@ -314,8 +310,7 @@ module escli_model (
     end
 
     shots++;
-    last_peak = shot_peak;
-    last_conduction = span;
+    last_peak = peak;
   endtask
 
 endmodule

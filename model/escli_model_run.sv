@@ -67,7 +67,6 @@ module escli_model_run;
 
   // episodes
   int episodes = 0;
-  int episode_shots = 0;
   int shots_at_arm = 0;
   real buffer_at_arm = 0.0;
   real episode_energy_sum = 0.0;
@@ -105,7 +104,6 @@ module escli_model_run;
 
   always @(negedge armed) begin
     if (episodes > 0) begin
-      episode_shots += model.shots - shots_at_arm;
       episode_energy_sum += model.buffer_energy - buffer_at_arm;
     end
   end
@@ -128,7 +126,6 @@ module escli_model_run;
   end
 
   task automatic run_second();
-    real pump_start, res_start, buf_start;
     model.v_res = model.lower_v;
     model.v_buf = 1.6;
     model.pump_current = 220e-9;
@@ -149,7 +146,7 @@ module escli_model_run;
     $display("second_clamp_uj = %.6f", model.clamp_energy * 1e6);
     $display("second_vres_end_v = %.6f", model.v_res);
     $display("second_vbuf_end_v = %.6f", model.v_buf);
-    if (episode_shots > 0)
+    if (completed_episodes() > 0)
       $display("second_episode_nj = %.6f", episode_energy_sum / completed_episodes() * 1e9);
   endtask
 
