@@ -8,6 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
 all: logic gmid benches/step_guide.spice
 
+include mk/python.mk
 include mk/gmid.mk
 include mk/logic.mk
 include mk/layout.mk
@@ -16,7 +17,7 @@ include mk/datasheet.mk
 benches/step_guide.spice: tools/step_guide.py
 	$(PYTHON) tools/step_guide.py $@
 
-test:
+test: python-packages
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/ runs whole; only SIGNOFF PASS is signed off.
@@ -26,15 +27,15 @@ signoff: logic layout benches/step_guide.spice
 		signoff run $$config || exit 1; \
 	done
 
-check: logic gmid test signoff
+check: python-packages logic gmid test signoff
 
 # A typical episode and its plot of the reservoir, buffer and inductor current
-episode: logic
+episode: python-packages logic layout benches/step_guide.spice
 	signoff sim signoff/escli.toml episode --corner tt
 	$(PYTHON) -m escli.plot build/signoff/escli.sim.episode/spec/episode/tt/episode.dat doc/episode_tt.png
 
 # The model bench at tt (block runs, one second of harvesting, one transistor episode) and its plot
-model: logic layout benches/step_guide.spice
+model: python-packages logic layout benches/step_guide.spice
 	signoff sim signoff/escli.toml model --corner tt --samples 0
 	$(PYTHON) -m escli.datasheet model-second build/signoff/escli.sim.model doc/model_second.png
 

@@ -51,13 +51,13 @@ and the changes that followed were reviewed again by reading. That round gave DR
      - The sequencer acts on the latches' previous decision, so one shot too many fires at
        the end of an episode.
      - serious
-     - DECIDED from each StrongARM before its SR latch; ARMED captured on DECIDED's rise and
-       FIRE clocked on its fall.
+     - DECIDED from each StrongARM before its SR latch; ARMED and FIRE both take the next
+       episode state from the latches' outputs on DECIDED's fall (DR33).
      - Row ``comparator_order`` (comparator bench); the logic bench's flip on the last
        period; rows ``no_shot_below_lower`` and ``one_shot_per_edge`` (episode bench). The
-       flow times WIN_DONE and DECIDED as clocks, with the path from armed to FIRE inside
-       DECIDED's high time (rows ``flow_slack_slow`` and ``flow_slack_fast``), and the
-       planted fault ``fire_on_decided_rise`` must fail ``logic_bench``.
+       flow times WIN_DONE and DECIDED as clocks, with the latches' outputs into armed and
+       FIRE timed from 1 ns before DECIDED's rise (rows ``flow_slack_slow`` and ``flow_slack_fast``), and the
+       planted fault ``fire_from_stale_armed`` must fail ``logic_bench``.
    * - DR5
      - A gated bias line needs 3 us to restart, which stretches the window and lengthens
        the on-time to a 3.2 mA peak.

@@ -21,10 +21,9 @@ create_clock -name WIN_DONE -period $period -waveform {2000 2006} [get_ports win
 # DECIDED high time
 # DECIDED falls only after its rise has cleared SAMPLE and then STROBE through this block and
 # the comparators have reset, which takes 0.22 ns from STROBE's fall at fast and 0.51 ns at
-# slow (cmp_reset_ns of the comparator bench). FIRE takes armed on that fall, so the high time is the
-# whole budget of the armed to FIRE path. The clear chain slows with the corner, so each corner
-# gets its own high time, and flow/slack.tcl checks that the chain's shortest path plus the
-# comparators' reset covers it.
+# slow (cmp_reset_ns of the comparator bench). The clear chain slows with the corner, so each
+# corner gets its own high time, and flow/slack.tcl checks that the chain's shortest path plus
+# the comparators' reset covers it.
 set decided_high [dict get {slow 2.0 fast 0.7} $corner]
 set comparator_reset [dict get {slow 0.5 fast 0.2} $corner]
 set decided_rise 2005.0
@@ -33,9 +32,11 @@ create_clock -name DECIDED -period $period \
 
 # comparator outputs
 # ABOVE_HI and ABOVE_LO settle at least 1 ns before DECIDED rises (cmp_order_ns of the
-# comparator bench), and they hold until the next period's decision, over 99 us later.
-set_input_delay -clock DECIDED -max [expr {$period - 1.0}] [get_ports {above_hi above_lo}]
-set_input_delay -clock DECIDED -min 99000.0 [get_ports {above_hi above_lo}]
+# comparator bench), and they hold until the next period's decision, over 99 us later. Armed
+# and FIRE take them on DECIDED's fall, so the delays count from the fall before.
+set_input_delay -clock DECIDED -clock_fall -max [expr {$period - 1.0 - $decided_high}] \
+  [get_ports {above_hi above_lo}]
+set_input_delay -clock DECIDED -clock_fall -min 99000.0 [get_ports {above_hi above_lo}]
 
 # hold release
 # HOLD falls from a flop in the always-on block on a CLK fall.

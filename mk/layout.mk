@@ -3,7 +3,7 @@
 LAYOUT_CELLS := escli_power_stage escli_level_shifter escli_rail
 
 .PHONY: layout
-layout:
+layout: python-packages
 	@$(PYTHON) -c "import gdstk" 2>/dev/null || { \
 		echo "make layout: the Python package gdstk is missing (python3 -m pip install gdstk)" >&2; \
 		exit 1; }

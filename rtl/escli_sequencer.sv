@@ -2,9 +2,9 @@
 //
 // We sample the reservoir once per clock period and fire at most one shot per period. There is no
 // fast clock, so each flop is clocked by the event it waits for. CLK toggles SAMPLE, WIN_DONE raises
-// STROBE, and the rising edge of DECIDED updates armed from both comparators and clears SAMPLE and with
-// it STROBE. The falling edge of DECIDED copies armed into FIRE, which TON_DONE, TMAX_DONE or the next
-// SAMPLE clear asynchronously.
+// STROBE, and the rising edge of DECIDED clears SAMPLE and with it STROBE. The falling edge of DECIDED
+// takes the episode state from both comparators into armed and FIRE together, and TON_DONE, TMAX_DONE
+// or the next SAMPLE clear FIRE asynchronously.
 
 module escli_sequencer (
     input  logic clk,
@@ -24,6 +24,7 @@ module escli_sequencer (
   logic sample_clear;
   logic strobe_clear;
   logic fire_clear;
+  logic armed_next;
 
   assign sample_clear = hold | decided;
   assign strobe_clear = hold | ~sample;
@@ -41,16 +42,20 @@ module escli_sequencer (
     else              strobe <= sample;
 
   // episode state
-  always_ff @(posedge decided or posedge hold)
+  // DECIDED is high for only 0.7 to 2 ns, so armed and FIRE both take the next state on its
+  // fall. The comparator outputs have settled before its rise, and armed's own loop spans a
+  // whole period.
+  assign armed_next = (armed | above_hi) & above_lo;
+
+  always_ff @(negedge decided or posedge hold)
     if (hold) armed <= 1'b0;
-    else      armed <= (armed | above_hi) & above_lo;
+    else      armed <= armed_next;
 
   // shot
-  // FIRE is clocked on the falling edge of DECIDED. Its period clear is the sample window
-  // before WIN_DONE, so it is released well before DECIDED rises and a FIRE left high by a
-  // stuck timer still ends at the next CLK rise.
+  // FIRE's period clear is the sample window before WIN_DONE, so it is released well before
+  // DECIDED rises and a FIRE left high by a stuck timer still ends at the next CLK rise.
   always_ff @(negedge decided or posedge fire_clear)
     if (fire_clear) fire <= 1'b0;
-    else            fire <= armed;
+    else            fire <= armed_next;
 
 endmodule
