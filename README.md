@@ -100,19 +100,26 @@ The rail starts by itself. The rail_startup bench charges the reservoir from 0 V
 
 The episode plot is the episode bench at tt from that CI run, with the drawn cells extracted, drawn by `escli.plot` as `make episode` does. The datasheet's plots come from the same run through `make datasheet-plots`.
 
-## Tools and set-up
+## Set-up
 
-The project needs `signoff`, the workplace's sign-off command, together with ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`. Python 3.11 with pytest runs the tests, matplotlib draws the plot, and gdstk draws the layout.
+Two commands cover the usual work, from the project's root:
 
-The commands of the usual work:
+```
+make episode    # one episode at the typical corner and its plot, about 25 minutes on one core
+make check      # what CI runs: build, tests and signoff run on both configurations, about an hour on eight cores
+```
 
-- `make episode` runs one episode at the typical corner and writes `doc/episode_tt.png` (reservoir, buffer and inductor current).
+`make episode` writes `doc/episode_tt.png` (reservoir, buffer and inductor current). `make check` builds the logic, the gm/ID tables, the time-step guide and the layout from source, runs the tests, and runs `signoff run` on every configuration in `signoff/`. Both install the Python packages they import (pytest, matplotlib and gdstk) with pip when they are missing. CI runs `.ci/run`, which checks the tools below, calls `make check` and prints its wall time and CPU time.
+
+The project needs `signoff`, the workplace's sign-off command, together with ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
+
+Other targets:
+
 - `make model` runs the model bench at tt (block runs, the model's episode and second, one transistor episode) and draws `doc/model_second.png`.
 - `make datasheet-plots RUN=FOLDER` draws the datasheet's plots from the folder of a whole `signoff run` (default `build/signoff/escli`).
 - `bash flow/run.sh` takes the sequencer through the stock OpenROAD flow into `build/flow/` and prints its violations and slack.
-- `make layout` draws the core cells into `build/gds/` and their plots into `doc/`. It needs the Python package gdstk.
-- `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.md`. At the last run only the two budget rows of the drawn core that are also pending were missed there.
-- `make check` builds the logic, the gm/ID tables, the time-step guide and the layout from source, runs the tests, and runs `signoff run` on every configuration in `signoff/`. CI runs `.ci/run`, which installs what it needs, calls `make check` and prints its wall time.
+- `make layout` draws the core cells into `build/gds/` and their plots into `doc/`.
+- `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.md`.
 
 While designing, run one bench at one corner: `signoff sim signoff/escli.toml BENCH --corner tt --samples 0`.
 
