@@ -45,6 +45,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vres) v(vbuf) v.xb.vil#branch v(xb.xdut.fire) v(xb.clk) i(vpump) v.xb.vvdd#branch v(xb.xdut.vfl) v(armed) v(done)
+save v(xb.xdut.tap_lo) v(xb.xdut.strobe)
 stop when v(done) > 0.5
 tran 100n 4m 0 1u
 let vres = v(vres)
@@ -55,7 +56,9 @@ let clk = v(xb.clk)
 let ipump = i(vpump)
 let ivdd = -i(v.xb.vvdd)
 let gap = v(vres) - v(xb.xdut.vfl)
-wrdata episode.dat vres vbuf il fire clk ipump ivdd
+let tap_lo = v(xb.xdut.tap_lo)
+let strobe = v(xb.xdut.strobe)
+wrdata episode.dat vres vbuf il fire clk ipump ivdd tap_lo strobe
 meas tran gap_start_v find gap at=1u
 meas tran rail_gap_min_v min gap
 meas tran rail_gap_max_v max gap

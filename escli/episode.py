@@ -67,3 +67,21 @@ def measure_episode(time, vres, vbuf, inductor, fire, clock, pump, supply_curren
         "controller_nj": controller_energy * 1e9,
         "episode_us": (stop - start) * 1e6,
     }
+
+
+def tap_error(time, vres, tap, strobe, ratio, vdd, start, stop):
+    """Largest error of the tap against ratio times the reservoir at the strobes in start to stop.
+
+    The tap is read at each STROBE rise, when the latch decides, and the error is given in
+    percent of the ideal tap voltage, signed, so a tap that reads high is positive.
+    """
+    rises = [when for when in crossings(time, strobe, vdd / 2, "rise") if start <= when <= stop]
+    if not rises:
+        raise SignalError("no STROBE rise inside the episode")
+    errors = []
+    for when in rises:
+        ideal = ratio * value_at(time, vres, when)
+        if ideal <= 0:
+            raise SignalError(f"the reservoir is at {ideal / ratio:g} V at a strobe")
+        errors.append(100 * (value_at(time, tap, when) / ideal - 1))
+    return max(errors, key=abs)

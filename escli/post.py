@@ -10,7 +10,7 @@ import argparse
 import os
 import sys
 
-from . import episode, spicedata, stress, thresholds, wake
+from . import episode, signals, spicedata, stress, thresholds, wake
 from .signals import SignalError
 
 
@@ -25,9 +25,17 @@ def episode_figures(folder, vdd, c_res, c_buf, low_limit):
     path = os.path.join(folder, "episode.dat")
     columns = spicedata.read_wrdata(path)
     get = lambda name: _column(columns, name, path)
-    return episode.measure_episode(
-        get("time"), get("vres"), get("vbuf"), get("il"), get("fire"), get("clk"),
+    time = get("time")
+    figures = episode.measure_episode(
+        time, get("vres"), get("vbuf"), get("il"), get("fire"), get("clk"),
         get("ipump"), get("ivdd"), vdd, c_res, c_buf, low_limit)
+
+    # TAP_LO against 3/20 of the reservoir at each strobe from the first shot to the end
+    start = signals.crossings(time, get("fire"), vdd / 2, "rise")[0]
+    stop = start + figures["episode_us"] * 1e-6
+    figures["tap_lo_episode_error_pct"] = episode.tap_error(
+        time, get("vres"), get("tap_lo"), get("strobe"), 3 / 20, vdd, start, stop)
+    return figures
 
 
 def threshold_figures(folder, vdd):

@@ -93,3 +93,40 @@ def test_fire_left_high_fails():
     fire = pulses(FIRE_RISES, 4 * US, VDD, end=END)[:-2] + [(END, VDD)]
     with pytest.raises(SignalError):
         episode(fire=fire)
+
+
+def tap_record(reads):
+    """A reservoir falling from 9 to 6 V and a tap that reads (1 + reads[k]) of 3/20 of it."""
+    strobes = [(3 + 100 * k) * US for k in range(len(reads))]
+    vres = [(0.0, 9.0), (END, 6.0)]
+    tap = [(0.0, 1.35 * (1 + reads[0]))]
+    for when, read in zip(strobes, reads):
+        level = 9.0 - 3.0 * when / END
+        tap += [(when - 1 * US, 0.15 * level * (1 + read)), (when + 1 * US, 0.15 * level * (1 + read))]
+    tap.append((END, 0.9))
+    time, w = on_common_time(vres=vres, tap=tap, strobe=pulses(strobes, 2 * US, VDD, end=END))
+    return time, w
+
+
+def test_tap_error_signed_largest_in_both_orders():
+    from escli.episode import tap_error
+    time, w = tap_record([0.002, -0.006, 0.004])
+    assert tap_error(time, w["vres"], w["tap"], w["strobe"], 0.15, VDD, 0.0, END) == \
+        pytest.approx(-0.6, abs=1e-6)
+    time, w = tap_record([0.006, -0.002, 0.001])
+    assert tap_error(time, w["vres"], w["tap"], w["strobe"], 0.15, VDD, 0.0, END) == \
+        pytest.approx(0.6, abs=1e-6)
+
+
+def test_tap_error_only_inside_the_episode():
+    from escli.episode import tap_error
+    time, w = tap_record([0.05, 0.001, 0.003])
+    assert tap_error(time, w["vres"], w["tap"], w["strobe"], 0.15, VDD, 50 * US, END) == \
+        pytest.approx(0.3, abs=1e-6)
+
+
+def test_tap_error_needs_a_strobe():
+    from escli.episode import tap_error
+    time, w = tap_record([0.001])
+    with pytest.raises(SignalError):
+        tap_error(time, w["vres"], w["tap"], w["strobe"], 0.15, VDD, 500 * US, END)
