@@ -12,8 +12,8 @@ Rref vref_src vref 10k
 * Vstep puts INP 20 mV above VREF for the first strobe and 20 mV below for the second
 Vinp inp_a 0 0.9
 Vstep inp_src inp_a pwl(0 20m 1.8u 20m 1.81u -20m)
-Xsrc inp_src inp 0 escli_refnet units=1.8
-Xref vref inn 0 escli_refnet units=1.8
+Xsrc vdd inp_src inp 0 escli_refnet units=1.8
+Xref vdd vref inn 0 escli_refnet units=1.8
 
 * strobe through a kit buffer on its own supply, high from 0.5 to 1.5 us and 2.5 to 3.5 us
 Vstrobe strobe_src 0 pulse(0 {vdd} 0.5u 0.2n 0.2n 1u 2u)

@@ -26,7 +26,8 @@ Rres vres_src vres 100
 Cres vres 0 10n
 
 * hold, rail and switch as in the macro
-Xaon vdd 0 clk pd hold 0 0 fire_raw 0 sample strobe fire armed escli_aon
+* no window here, so the preset sample after release ends at the next CLK rise
+Xaon vdd 0 clk pd hold 0 0 fire_raw 0 0 sample strobe fire armed escli_aon
 Xbias vdd 0 ibias pd nb pb pb2 escli_bias
 Xrail vres vfl nb armed 0 rail_ok escli_rail
 Xls_switch vdd 0 vres vfl fire hold switch_gate rail_ok escli_level_shifter

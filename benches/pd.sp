@@ -15,14 +15,20 @@ Vbuf vbuf 0 1.6
 
 Xb vres vbuf clk_src pd_src armed macro_bench
 
-* divider string discharged, as it is with its switch off
-* The operating point otherwise can land in a false solution of the resistor model with the
-* string at kilovolts, which then never moves.
-.ic v(xb.xdut.tap_hi)=0 v(xb.xdut.tap_lo)=0 v(xb.xdut.xdiv.n1)=0 v(xb.xdut.xdiv.n4)=0
-+ v(xb.xdut.xdiv.n5)=0 v(xb.xdut.xdiv.n6)=0 v(xb.xdut.xdiv.n7)=0 v(xb.xdut.xdiv.n8)=0
-+ v(xb.xdut.xdiv.n9)=0 v(xb.xdut.xdiv.n10)=0 v(xb.xdut.xdiv.n11)=0 v(xb.xdut.xdiv.n12)=0
-+ v(xb.xdut.xdiv.n13)=0 v(xb.xdut.xdiv.n14)=0 v(xb.xdut.xdiv.n15)=0 v(xb.xdut.xdiv.n16)=0
-+ v(xb.xdut.xdiv.n17)=0 v(xb.xdut.xdiv.n18)=0 v(xb.xdut.xdiv.n19)=0 v(xb.xdut.xdiv.top)=0
+* divider string floating at its level
+* Power-down leaves the string floating where the last sample left it, 0.487 of the reservoir
+* (divider bench). The operating point cannot find that level by itself, and can land in a
+* false solution of the resistor model at kilovolts.
+.ic v(xb.xdut.xdiv.bottom)={0.487*10} v(xb.xdut.xdiv.n1)={0.487*10}
++ v(xb.xdut.xdiv.string_hi)={0.487*10} v(xb.xdut.xdiv.string_lo)={0.487*10}
++ v(xb.xdut.xdiv.n4)={0.487*10} v(xb.xdut.xdiv.n5)={0.487*10} v(xb.xdut.xdiv.n6)={0.487*10}
++ v(xb.xdut.xdiv.n7)={0.487*10} v(xb.xdut.xdiv.n8)={0.487*10} v(xb.xdut.xdiv.n9)={0.487*10}
++ v(xb.xdut.xdiv.n10)={0.487*10} v(xb.xdut.xdiv.n11)={0.487*10}
++ v(xb.xdut.xdiv.n12)={0.487*10} v(xb.xdut.xdiv.n13)={0.487*10}
++ v(xb.xdut.xdiv.n14)={0.487*10} v(xb.xdut.xdiv.n15)={0.487*10}
++ v(xb.xdut.xdiv.n16)={0.487*10} v(xb.xdut.xdiv.n17)={0.487*10}
++ v(xb.xdut.xdiv.n18)={0.487*10} v(xb.xdut.xdiv.n19)={0.487*10}
++ v(xb.xdut.xdiv.top)={0.487*10}
 
 * comparator output latches start reading below, their power-up state
 .ic v(xb.xdut.above_hi)=0 v(xb.xdut.below_hi)={vdd} v(xb.xdut.above_lo)=0 v(xb.xdut.below_lo)={vdd}

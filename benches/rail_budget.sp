@@ -26,7 +26,18 @@ Xrail vres vfl nb tie_low rail_vss rail_ok escli_rail
 Vsink rail_vss 0 0
 Vls vfl vfl_ls 0
 Xls_div vdd 0 vres vfl_ls sample tie_low div_gate rail_ok escli_level_shifter
-Xdiv vres div_gate tap_hi tap_lo 0 escli_divider
+Xdiv vdd vres div_gate sample tap_hi tap_lo 0 escli_divider
+
+* divider string floating at its level, 0.487 of the reservoir between samples (divider bench)
+* The operating point cannot find that level by itself, and can land in a false solution of the
+* resistor model at kilovolts.
+.ic v(xdiv.bottom)={0.487*8.5} v(xdiv.n1)={0.487*8.5} v(xdiv.string_hi)={0.487*8.5}
++ v(xdiv.string_lo)={0.487*8.5} v(xdiv.n4)={0.487*8.5} v(xdiv.n5)={0.487*8.5}
++ v(xdiv.n6)={0.487*8.5} v(xdiv.n7)={0.487*8.5} v(xdiv.n8)={0.487*8.5}
++ v(xdiv.n9)={0.487*8.5} v(xdiv.n10)={0.487*8.5} v(xdiv.n11)={0.487*8.5}
++ v(xdiv.n12)={0.487*8.5} v(xdiv.n13)={0.487*8.5} v(xdiv.n14)={0.487*8.5}
++ v(xdiv.n15)={0.487*8.5} v(xdiv.n16)={0.487*8.5} v(xdiv.n17)={0.487*8.5}
++ v(xdiv.n18)={0.487*8.5} v(xdiv.n19)={0.487*8.5} v(xdiv.top)={0.487*8.5}
 
 .control
 set num_threads=1

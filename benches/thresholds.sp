@@ -1,7 +1,8 @@
 Escli reservoir thresholds by bisection
 
-* Each trial is a fresh 3 us transient after `alter` of the reservoir source. We never
-* `reset`, because that parses the netlist again and would draw new mismatch every trial.
+* Each trial is a fresh transient after `alter` of the reservoir source and `reset`, which
+* takes the string's starting level into the .ic below. signoff keeps a run's mismatch across
+* `reset`, and the repeated 9 V trial at the end checks that it does.
 
 * supplies
 Vvdd vdd_src 0 {vdd}
@@ -29,11 +30,11 @@ Cres vres 0 10n
 Xbias vdd 0 ibias tie_low nb pb pb2 escli_bias
 Xrail vres vfl nb tie_low 0 rail_ok escli_rail
 Xls_div vdd 0 vres vfl sample tie_low div_gate rail_ok escli_level_shifter
-Xdiv vres div_gate tap_hi tap_lo 0 escli_divider
+Xdiv vdd vres div_gate sample tap_hi tap_lo 0 escli_divider
 Xwin vdd 0 pb vref sample win_done escli_window
 Xstrobe win_done 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2
-Xref_hi vref ref_hi 0 escli_refnet units=1.8
-Xref_lo vref ref_lo 0 escli_refnet units=2.55
+Xref_hi vdd vref ref_hi 0 escli_refnet units=1.8
+Xref_lo vdd vref ref_lo 0 escli_refnet units=2.55
 Xcmp_hi vdd 0 tap_hi ref_hi strobe above_hi below_hi decided_hi escli_comparator
 Xcmp_lo vdd 0 tap_lo ref_lo strobe above_lo below_lo decided_lo escli_comparator
 Xdecided decided_hi decided_lo 0 0 vdd vdd decided sky130_fd_sc_hd__and2_1
@@ -43,31 +44,47 @@ Cdecided decided 0 5f
 * overflowed the resistor model's expression, so this bench keeps the Sparse solver.
 .options sparse
 
-* divider string discharged, as it is with its switch off
-* The operating point otherwise can land in a false solution of the resistor model with the
-* string at kilovolts, which then never moves.
-.ic v(tap_hi)=0 v(tap_lo)=0 v(xdiv.n1)=0 v(xdiv.n4)=0 v(xdiv.n5)=0 v(xdiv.n6)=0 v(xdiv.n7)=0
-+ v(xdiv.n8)=0 v(xdiv.n9)=0 v(xdiv.n10)=0 v(xdiv.n11)=0 v(xdiv.n12)=0 v(xdiv.n13)=0
-+ v(xdiv.n14)=0 v(xdiv.n15)=0 v(xdiv.n16)=0 v(xdiv.n17)=0 v(xdiv.n18)=0 v(xdiv.n19)=0
-+ v(xdiv.top)=0
+* divider string floating at its level
+* Between samples both switches are open and every string node settles to one voltage, a
+* fixed share of the reservoir that the previous sample left (0.487 at 9 V in the divider
+* bench, where the string floats from a settled sample by itself). The reservoir moves by
+* about 2 mV a period while the pump charges it, so a trial starts there at its own level.
+* Without the .ic the operating point of a string with both switches open can also land in a
+* false solution of the resistor model at kilovolts. The guards leave the taps to the
+* operating point.
+.param float_level = {0.487*9}
+.ic v(xdiv.bottom)={float_level} v(xdiv.n1)={float_level} v(xdiv.string_hi)={float_level}
++ v(xdiv.string_lo)={float_level} v(xdiv.n4)={float_level} v(xdiv.n5)={float_level}
++ v(xdiv.n6)={float_level} v(xdiv.n7)={float_level} v(xdiv.n8)={float_level}
++ v(xdiv.n9)={float_level} v(xdiv.n10)={float_level} v(xdiv.n11)={float_level}
++ v(xdiv.n12)={float_level} v(xdiv.n13)={float_level} v(xdiv.n14)={float_level}
++ v(xdiv.n15)={float_level} v(xdiv.n16)={float_level} v(xdiv.n17)={float_level}
++ v(xdiv.n18)={float_level} v(xdiv.n19)={float_level} v(xdiv.top)={float_level}
 
 * comparator output latches start reading below, their power-up state
 .ic v(above_hi)=0 v(below_hi)={vdd} v(above_lo)=0 v(below_lo)={vdd}
 
 .control
 set num_threads=1
-save v(above_hi) v(above_lo) v(tap_hi) v(strobe) v(sample) v(vdd)
+save v(above_hi) v(above_lo) v(tap_hi) v(tap_lo) v(strobe) v(sample) v(vdd) v(xdiv.n10)
 
 * Each search spans its 5% band widened by half, so a threshold outside the band still
 * brackets; five trials resolve 44 mV, a midpoint error of 0.25% of 9 V at most.
-* A trial reads the latch 100 ns after its own STROBE. A trial without STROBE stops the
-* run with an error, because a latch that never fired still shows its reset state.
+* A trial reads the latch 100 ns after its own STROBE and stops 40 ns later, so the first
+* trial runs to the longest window and sets the stop of the others. A trial without STROBE
+* by then stops the run with an error, because a latch that never fired still shows its
+* reset state.
+* The first trial of each search, at 9 V and at 6 V, runs on for 4 us to give the tap's final
+* value, and its share at the strobe is the settled figure.
 let trials = 5
+let share = 0.487
 let upper_level = vector(trials)
 let upper_out = vector(trials)
 let lower_level = vector(trials)
 let lower_out = vector(trials)
-let kept = vector(3)
+let kept = vector(6)
+let stop_at = 2.85e-6
+let settle_end = stop_at + 4e-6
 
 * upper threshold
 let low = 8.3
@@ -75,8 +92,15 @@ let high = 9.7
 let k = 0
 while k < trials
   let level = (low + high) / 2
+  let start = level * share
+  alterparam float_level = $&start
+  reset
   alter vres dc = $&level
-  tran 5n 3u 0 100n
+  if k = 0
+    tran 5n $&settle_end 0 20n
+  else
+    tran 5n $&stop_at 0 20n
+  end
   meas tran supply find v(vdd) at=100n
   let half = supply / 2
   set mid = "$&half"
@@ -84,6 +108,9 @@ while k < trials
   meas tran strobe_at when v(strobe)=$mid rise=1
   if strobe_at < 0
     let stop_run = no_strobe_in_this_trial
+  end
+  if strobe_at > stop_at - 100n
+    let stop_run = strobe_too_late_for_this_trial
   end
   let when = strobe_at + 100n
   set read = "$&when"
@@ -94,9 +121,14 @@ while k < trials
     let when = strobe_at - 5n
     set read = "$&when"
     meas tran tap find v(tap_hi) at=$read
+    meas tran tap_final find v(tap_hi) at=$&settle_end
     meas tran window_start when v(sample)=$mid rise=1
+    meas tran float_start find v(xdiv.n10) at=100n
     let kept[0] = tap
     let kept[1] = (strobe_at - window_start) * 1e6
+    let kept[3] = tap / tap_final * 100
+    let kept[5] = float_start / level
+    let stop_at = strobe_at + 140n
   end
   if out > supply / 2
     let high = level
@@ -112,8 +144,15 @@ let high = 6.6
 let k = 0
 while k < trials
   let level = (low + high) / 2
+  let start = level * share
+  alterparam float_level = $&start
+  reset
   alter vres dc = $&level
-  tran 5n 3u 0 100n
+  if k = 0
+    tran 5n $&settle_end 0 20n
+  else
+    tran 5n $&stop_at 0 20n
+  end
   meas tran supply find v(vdd) at=100n
   let half = supply / 2
   set mid = "$&half"
@@ -122,11 +161,21 @@ while k < trials
   if strobe_at < 0
     let stop_run = no_strobe_in_this_trial
   end
+  if strobe_at > stop_at - 100n
+    let stop_run = strobe_too_late_for_this_trial
+  end
   let when = strobe_at + 100n
   set read = "$&when"
   meas tran out find v(above_lo) at=$read
   let lower_level[k] = level
   let lower_out[k] = out
+  if k = 0
+    let when = strobe_at - 5n
+    set read = "$&when"
+    meas tran tap find v(tap_lo) at=$read
+    meas tran tap_final find v(tap_lo) at=$&settle_end
+    let kept[4] = tap / tap_final * 100
+  end
   if out > supply / 2
     let high = level
   else
@@ -137,8 +186,11 @@ end
 
 * repeatability
 * The first 9 V trial is run again; with mismatch it must see the same tap.
+let start = 9 * share
+alterparam float_level = $&start
+reset
 alter vres dc = 9
-tran 5n 3u 0 100n
+tran 5n $&stop_at 0 20n
 meas tran supply find v(vdd) at=100n
 let half = supply / 2
 set mid = "$&half"
@@ -155,7 +207,10 @@ let kept[2] = tap
 setplot const
 let window_us = kept[1]
 let repeat_tap_uv = abs(kept[2] - kept[0]) * 1e6
-print window_us repeat_tap_uv
+let tap_hi_settled_pct = kept[3]
+let tap_lo_settled_pct = kept[4]
+let float_start_share = kept[5]
+print window_us repeat_tap_uv tap_hi_settled_pct tap_lo_settled_pct float_start_share
 print upper_level upper_out > upper_trials.txt
 print lower_level lower_out > lower_trials.txt
 .endc

@@ -17,14 +17,17 @@ Xb vres vbuf clk_src pd_src armed macro_bench
 
 .ic v(vres)=10 v(vbuf)=1.6
 
-* divider string discharged, as it is with its switch off
-* The operating point otherwise can land in a false solution of the resistor model with the
-* string at kilovolts, which then never moves.
-.ic v(xb.xdut.tap_hi)=0 v(xb.xdut.tap_lo)=0 v(xb.xdut.xdiv.n1)=0 v(xb.xdut.xdiv.n4)=0
-+ v(xb.xdut.xdiv.n5)=0 v(xb.xdut.xdiv.n6)=0 v(xb.xdut.xdiv.n7)=0 v(xb.xdut.xdiv.n8)=0
-+ v(xb.xdut.xdiv.n9)=0 v(xb.xdut.xdiv.n10)=0 v(xb.xdut.xdiv.n11)=0 v(xb.xdut.xdiv.n12)=0
-+ v(xb.xdut.xdiv.n13)=0 v(xb.xdut.xdiv.n14)=0 v(xb.xdut.xdiv.n15)=0 v(xb.xdut.xdiv.n16)=0
-+ v(xb.xdut.xdiv.n17)=0 v(xb.xdut.xdiv.n18)=0 v(xb.xdut.xdiv.n19)=0 v(xb.xdut.xdiv.top)=0
+* divider string discharged, as after a cold start
+* A string held through a long power-down may have leaked anywhere, and a cold one sits at 0 V,
+* the start furthest from its level. The preset sample after HOLD clears must bring it to its
+* level before the first sample that counts. With both switches open the operating point can
+* also land in a false solution of the resistor model at kilovolts.
+.ic v(xb.xdut.xdiv.bottom)=0 v(xb.xdut.xdiv.n1)=0 v(xb.xdut.xdiv.string_hi)=0
++ v(xb.xdut.xdiv.string_lo)=0 v(xb.xdut.xdiv.n4)=0 v(xb.xdut.xdiv.n5)=0 v(xb.xdut.xdiv.n6)=0
++ v(xb.xdut.xdiv.n7)=0 v(xb.xdut.xdiv.n8)=0 v(xb.xdut.xdiv.n9)=0 v(xb.xdut.xdiv.n10)=0
++ v(xb.xdut.xdiv.n11)=0 v(xb.xdut.xdiv.n12)=0 v(xb.xdut.xdiv.n13)=0 v(xb.xdut.xdiv.n14)=0
++ v(xb.xdut.xdiv.n15)=0 v(xb.xdut.xdiv.n16)=0 v(xb.xdut.xdiv.n17)=0 v(xb.xdut.xdiv.n18)=0
++ v(xb.xdut.xdiv.n19)=0 v(xb.xdut.xdiv.top)=0
 
 * comparator output latches start reading below, their power-up state
 .ic v(xb.xdut.above_hi)=0 v(xb.xdut.below_hi)={vdd} v(xb.xdut.above_lo)=0 v(xb.xdut.below_lo)={vdd}

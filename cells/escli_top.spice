@@ -8,20 +8,20 @@ Xrail VRES VFL NB ARMED_ISO VSS RAIL_OK escli_rail
 Xheader VDD VDDL PD escli_header
 
 * always-on hold and isolation, sequencer
-Xaon VDD VSS CLK PD HOLD SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW SAMPLE STROBE FIRE ARMED_ISO
-+ escli_aon
+Xaon VDD VSS CLK PD HOLD SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW WIN_DONE SAMPLE STROBE FIRE
++ ARMED_ISO escli_aon
 Xlogic VDDL VSS CLK HOLD WIN_DONE DECIDED ABOVE_HI ABOVE_LO TON_DONE TMAX_DONE
 + SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW escli_logic
 
 * reservoir sampling
 Xls_div VDD VSS VRES VFL SAMPLE HOLD DIV_GATE RAIL_OK escli_level_shifter
-Xdiv VRES DIV_GATE TAP_HI TAP_LO VSS escli_divider
+Xdiv VDD VRES DIV_GATE SAMPLE TAP_HI TAP_LO VSS escli_divider
 Xwin VDD VSS PB VREF SAMPLE WIN_DONE escli_window
 
 * window comparator
 * Each reference network copies its tap's source impedance, so kickback is common mode.
-Xref_hi VREF REF_HI VSS escli_refnet units=1.8
-Xref_lo VREF REF_LO VSS escli_refnet units=2.55
+Xref_hi VDD VREF REF_HI VSS escli_refnet units=1.8
+Xref_lo VDD VREF REF_LO VSS escli_refnet units=2.55
 Xcmp_hi VDD VSS TAP_HI REF_HI STROBE ABOVE_HI BELOW_HI DECIDED_HI escli_comparator
 Xcmp_lo VDD VSS TAP_LO REF_LO STROBE ABOVE_LO BELOW_LO DECIDED_LO escli_comparator
 Xdecided DECIDED_HI DECIDED_LO VSS VSS VDD VDD DECIDED sky130_fd_sc_hd__and2_1

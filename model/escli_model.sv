@@ -163,6 +163,7 @@ module escli_model (
       .strobe_raw(isolated_in[2]),
       .fire_raw  (isolated_in[1]),
       .armed_raw (isolated_in[0]),
+      .win_done  (win_done),
       .sample    (sample),
       .strobe    (strobe),
       .fire      (fire),
