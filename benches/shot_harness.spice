@@ -10,8 +10,8 @@ Xrail VRES VFL NB ARMED_ISO 0 RAIL_OK escli_rail
 Xheader VDD VDDL PD escli_header
 
 * hold, isolation and sequencer
-Xaon VDD 0 CLK PD HOLD SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW SAMPLE STROBE FIRE ARMED_ISO
-+ escli_aon
+Xaon VDD 0 CLK PD HOLD SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW WIN_IN SAMPLE STROBE FIRE
++ ARMED_ISO escli_aon
 Xlogic VDDL 0 CLK HOLD WIN_IN DECIDED ABOVE ABOVE TON_IN TMAX_DONE
 + SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW escli_logic
 

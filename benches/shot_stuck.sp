@@ -67,10 +67,12 @@ meas tran switch_off when gate_low=0 fall=1
 let ton_stuck_conduction_us = (switch_off - switch_on) * 1e6
 
 * sample with WIN_DONE stuck: no shot, and SAMPLE ends at the next clock rise
+* SAMPLE's first pulse is the preset after HOLD clears at 170 us, the second the shot's sample
+* at 220 us, so the stuck one from 320 us is the third.
 meas tran fire_late max v(fire) from=300u to=440u
 let win_stuck_fire_v = fire_late
-meas tran sample_up when v(xshot.sample)=$mid rise=2
-meas tran sample_down when v(xshot.sample)=$mid fall=2
+meas tran sample_up when v(xshot.sample)=$mid rise=3
+meas tran sample_down when v(xshot.sample)=$mid fall=3
 let win_stuck_sample_us = (sample_down - sample_up) * 1e6
 print ton_stuck_peak_ma ton_stuck_conduction_us win_stuck_fire_v win_stuck_sample_us
 .endc
