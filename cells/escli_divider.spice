@@ -10,7 +10,7 @@ XM1 TOP GATE VRES VRES sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2
 * Both ends open between samples, so the string floats at about half the reservoir and the next
 * sample excites no slowest mode. The gate is the VDD-level SAMPLE, so the string stops conducting
 * as VDD falls even while the shifter holds the top on. The drain then sees the whole reservoir,
-* hence the 10.5 V device; about 15 kohm at 1.62 V of drive, l=1 for its leakage in the float.
+* hence the 10.5 V device; 11 kohm at slow and 1.62 V, l=1 for its leakage in the float.
 XM2 BOTTOM SAMPLE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * string, BOTTOM to TOP
