@@ -31,11 +31,14 @@ XW3 NW SG VRES NW sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=3 as=3 pd=21 ps=21
 * switch
 * The outer gate's charge is lost into VFL every shot, so w=90 holds it to 1.12 pC at
 * slow (54 ohm at Vsg 5.1 V). The cascode returns its channel charge at turn-off, so it
-* is made as wide as the resistance needs (20 ohm at slow).
-XSW MID SG VRES NW sky130_fd_pr__pfet_g5v0d10v5 w=90 l=0.5 ad=27 as=27 pd=181 ps=181
+* is made as wide as the resistance needs. Each drawn strip is 0.96 um with three contact
+* columns, and ad, as, pd and ps are those strips (five drains and six sources of 9 um).
+* Even so the RC netlist puts about 3 ohm in each side of the switch's strips, so the
+* cascode grows from 250 to 300 (17 ohm at slow) to keep the path under 100 ohm at fast.
+XSW MID SG VRES NW sky130_fd_pr__pfet_g5v0d10v5 w=90 l=0.5 ad=43.2 as=51.8 pd=99.6 ps=119.5
 
-* cascode, gate at VFL, own n-well at MID
-XCAS LX VFL MID MID sky130_fd_pr__pfet_g5v0d10v5 w=250 l=0.5 ad=75 as=75 pd=501 ps=501
+* cascode, gate at VFL, own n-well at MID, thirty 10 um fingers
+XCAS LX VFL MID MID sky130_fd_pr__pfet_g5v0d10v5 w=300 l=0.5 ad=144 as=154 pd=329 ps=351
 
 * freewheel, gate grounded
 * 1000 um2 of drain junction with the channel below it holds LX at -0.72 V for 2.2 mA

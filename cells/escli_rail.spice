@@ -2,9 +2,11 @@
 
 .subckt escli_rail VRES VFL NB ARMED VSS RAIL_OK
 
-* hold capacitor
-* 19 plates give 34 pF at typical and 30.4 pF at the low MIM corner
-XChold VRES VFL sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=19
+* hold capacitor, VFL on the top plate
+* The metal3 bottom plate carries about 0.3 pF to the substrate, so it goes to VRES and
+* VFL sees only the plates. 20 plates give 35.8 pF at typical and 32.0 pF at the low MIM
+* corner, scaled from 34 and 30.4 pF for 19.
+XChold VFL VRES sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=20
 
 * reference stack, own n-wells
 * A bare diode stack cannot hold the gap at both sink currents over the corners, because
@@ -19,7 +21,8 @@ XS3 RAIL_OK RAIL_OK S2 S2 sky130_fd_pr__pfet_01v8_hvt w=2 l=16 ad=1 as=1 pd=5 ps
 * short wide units put the gap in the middle of the 3.8 to 5.3 V window
 XS4 S4 S4 RAIL_OK RAIL_OK sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.9 as=0.9 pd=6.6 ps=6.6
 XS5 REF REF S4 S4 sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.9 as=0.9 pd=6.6 ps=6.6
-XCref VRES REF sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* REF on the top plate as well, so it follows a VRES step without a divider to VSS
+XCref REF VRES sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * follower, isolated p-well at VFL
 * gm/ID 16 from the nfet_g5v0d10v5 L=2 table at both ends, Vgs 0.26 V idle at fast to

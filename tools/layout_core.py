@@ -39,6 +39,8 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # rule values used below (um)
 SD = 0.30           # contacted source/drain strip, licon 0.065 from each gate
+CONTACT_GATE = 0.055    # licon to gate in a strip of several contact columns
+CONTACT_PITCH = 0.34
 LICON = 0.17
 MCON = 0.17
 STUB = 0.26         # met1 stub, wide enough for via1 with 0.055 on its sides
@@ -57,6 +59,11 @@ WELL_GAP = 6.0      # between wells side by side where a 1.8 V well takes part
 HV_GAP = 1.4        # n-wells 2.0 apart, hvi and psdm spacings
 ISO_GAP = 2.2       # deep n-well 4.5 from the n-well beside it
 ISO_PAIR_GAP = 3.6  # deep n-wells 6.3 apart
+
+
+def strip_width(columns):
+    """A source/drain strip with this many contact columns."""
+    return snap(2 * CONTACT_GATE + columns * LICON + (columns - 1) * (CONTACT_PITCH - LICON))
 
 
 def snap(value):
@@ -107,8 +114,9 @@ def cuts(shapes, layer, size, space, box):
     ny = int((y1 - y0 - size) / pitch + 1e-6) + 1
     if x1 - x0 < size - 1e-6 or y1 - y0 < size - 1e-6:
         raise ValueError(f"no room for {layer} in {box}")
-    sx = x0 + (x1 - x0 - (nx - 1) * pitch - size) / 2
-    sy = y0 + (y1 - y0 - (ny - 1) * pitch - size) / 2
+    # Start on the grid, so rounding never takes a space under the rule.
+    sx = math.ceil((x0 + (x1 - x0 - (nx - 1) * pitch - size) / 2) / GRID - 1e-6) * GRID
+    sy = math.ceil((y0 + (y1 - y0 - (ny - 1) * pitch - size) / 2) / GRID - 1e-6) * GRID
     for i in range(nx):
         for j in range(ny):
             shapes.rect(layer, sx + i * pitch, sy + j * pitch,
@@ -179,6 +187,7 @@ class Device:
         self.hvtp = kind.get("hvtp", False)
         drain, gate, source, body = spec["nets"]
         self.body = body
+        self.nets = {drain, gate, source}
         p = spec["params"]
         self.w, self.l = p["w"], p["l"]
         if p.get("m", 1) != 1 or p.get("nf", 1) != 1:
@@ -199,7 +208,9 @@ class Device:
         # A device whose drain junction does work (the freewheel diode) gets drain strips
         # wide enough for the schematic's ad, so the extracted junction equals the simulated one.
         nets = [source if i % 2 == 0 else drain for i in range(fingers + 1)]
-        widths = [SD] * (fingers + 1)
+        self.columns = options.get("columns", 1)
+        strip = SD if self.columns == 1 else strip_width(self.columns)
+        widths = [strip] * (fingers + 1)
         if options.get("drain_area"):
             drains = sum(1 for n in nets if n == drain)
             wide = snap(p["ad"] / (drains * self.finger))
@@ -234,6 +245,10 @@ class Device:
                 columns = [(x0 + x1 - LICON) / 2]
                 metal = [((x0 + x1) / 2 - STUB / 2, (x0 + x1) / 2 + STUB / 2)]
                 li_boxes = [((x0 + x1 - LICON) / 2, (x0 + x1 + LICON) / 2)]
+            elif self.columns > 1 and abs(x1 - x0 - strip) < 1e-6:
+                columns = [x0 + CONTACT_GATE + i * CONTACT_PITCH for i in range(self.columns)]
+                metal = [(x0 + 0.03, x1 - 0.03)]
+                li_boxes = [(columns[0], columns[-1] + LICON)]
             else:
                 count = max(2, int((x1 - x0 - 0.13 - LICON) / 1.0) + 1)
                 step = (x1 - x0 - 0.13 - LICON) / (count - 1)
@@ -250,12 +265,18 @@ class Device:
             nm = max(1, int((li_y1 - li_y0 - MCON) / 0.36 + 1e-6) + 1)
             my0 = li_y0 + (li_y1 - li_y0 - (nm - 1) * 0.36 - MCON) / 2
             for a, b in li_boxes:
-                for cx in ([(a + b - MCON) / 2] if b - a < 1.0 else
-                           [a + i * 0.5 for i in range(int((b - a - MCON) / 0.5) + 1)]):
+                if b - a >= 1.0:
+                    mcon_x = [a + i * 0.5 for i in range(int((b - a - MCON) / 0.5) + 1)]
+                elif b - a >= 2 * MCON + 0.19 and self.columns > 1:
+                    mcon_x = [a + 0.02, b - MCON - 0.02]
+                else:
+                    mcon_x = [(a + b - MCON) / 2]
+                for cx in mcon_x:
                     for j in range(nm):
                         s.rect("mcon", cx, my0 + j * 0.36, cx + MCON, my0 + j * 0.36 + MCON)
+            track = options.get("source_track", source) if net == source else net
             for a, b in metal:
-                self.stubs.append((net, a, b, my0 - 0.06))
+                self.stubs.append((track, a, b, my0 - 0.06))
 
         # gate bar below the diff, contacted along its length, with the gate stub at its left
         stub_x = -0.9
@@ -351,6 +372,9 @@ class Cell:
         self.tracks = []         # (net, y0, y1, x0, x1) met2 tracks, trunk nets run on to their trunk
         self.ring_sides = []     # (net, box, right) vertical ring sides that tracks may cross
         self.wells_drawn = []    # (kind, net, box, guard) for the spacing check
+        self.device_boxes = []   # (name, nets, diff box)
+        self.alias = plan.get("alias", {})
+        self.collectors = []     # (net, box, via1 count, tied length, perimeter)
 
     def rows(self):
         """The plan's rows, with every device the plan does not place added by its well."""
@@ -391,12 +415,14 @@ class Cell:
 
         # devices in each well, left to right
         layouts = []
+        boxes = []
         for well in wells:
             parts = Shapes()
             px = 0.0
             stubs = []
             for device, flip in zip(well.devices, well.flips):
                 dx = px - device.left
+                boxes.append((device, (px, 0.0, px + device.right - device.left, device.finger)))
                 if flip:
                     parts.add(device.shapes, dx=dx, flip_about=(device.left + device.right) / 2)
                     axis = (device.left + device.right) / 2
@@ -428,6 +454,7 @@ class Cell:
             y += width + TRACK_SPACE
         inner_top = y + 0.2
         inner_bottom = -0.73 - 0.6
+        self.row_tracks = track_y
 
         # wells from left to right, each with its rings
         cell = Shapes()
@@ -451,6 +478,11 @@ class Cell:
             for kind, net, width in rings:
                 outer = grow(outer, width)
             shift = x - outer[0]
+            for device, box_local in boxes:
+                if device in well.devices:
+                    self.device_boxes.append((device.name, device.nets, (
+                        box_local[0] + shift, box_local[1] + y_base,
+                        box_local[2] + shift, box_local[3] + y_base)))
             local = Shapes()
             local.add(parts, dx=shift)
             inner = (inner[0] + shift, inner[1], inner[2] + shift, inner[3])
@@ -544,11 +576,49 @@ class Cell:
                 s.ring("nwell", outer, NW_RING)
                 tap_box = shrink(outer, (NW_RING - RING) / 2)
                 tap_ring(s, tap_box, "n")
-                self.side_nets(net, tap_box, RING, y_base)
+                self.tie_collector(s, net, outer, tap_box, y_base)
                 self.wells_drawn.append(("collector", net, shift_box(outer, y_base), True))
             box = outer
         if well.hv:
             s.rect("hvi", *grow(box, 0.3))
+
+    def tie_collector(self, s, net, outer, tap_box, y_base):
+        """A met2 strap over the whole collector ring, on via1 along its tap.
+
+        The strap and its vias stop only where a track of another net leaves the row across
+        the ring's right side, so the injected charge finds a tie within a few um anywhere.
+        """
+        x0, y0, x1, y1 = outer
+        gaps = sorted((t0 - 0.3, t1 + 0.3) for name, (t0, t1) in self.row_tracks.items()
+                      if self.alias.get(name, name) != net)
+        pieces = []
+        low = y0
+        for g0, g1 in gaps:
+            if g0 > low:
+                pieces.append((low, g0))
+            low = max(low, g1)
+        pieces.append((low, y1))
+        for box in [(x0, y0, x1, y0 + NW_RING), (x0, y1 - NW_RING, x1, y1),
+                    (x0, y0, x0 + NW_RING, y1)] + [(x1 - NW_RING, a, x1, b) for a, b in pieces]:
+            s.rect("met2", *box)
+
+        # via1 along the tap's centre line, clear of the corners and of the gaps
+        tx0, ty0, tx1, ty1 = tap_box
+        low, high = ty0 + RING + 0.2, ty1 - RING - 0.2
+        lines = [(tx0, ty0, tx1, ty0 + RING), (tx0, ty1 - RING, tx1, ty1),
+                 (tx0, low, tx0 + RING, high)]
+        lines += [(tx1 - RING, max(a, low), tx1, min(b, high)) for a, b in pieces]
+        vias = 0
+        tied = 0.0
+        for box in lines:
+            if box[3] - box[1] < 0.3 or box[2] - box[0] < 0.3:
+                continue
+            before = len(s.rects)
+            cuts(s, "via1", 0.15, 0.17, shrink(box, 0.055))
+            vias += len(s.rects) - before
+            tied += max(box[2] - box[0], box[3] - box[1])
+        perimeter = 2 * (tx1 - tx0 + ty1 - ty0 - 2 * RING)
+        self.collectors.append((net, shift_box(outer, y_base), vias, tied, perimeter))
 
     def side_nets(self, net, box, width, y_base):
         x0, y0, x1, y1 = box
@@ -625,7 +695,26 @@ class Cell:
             y, _ = self.draw_caps(y)
         self.draw_trunks(y)
         self.check_guard()
+        self.report_guard()
         return self.shapes
+
+    def report_guard(self):
+        """The collector's ties, and how far the freewheel sits from VFL and REF devices."""
+        watched = {"VFL", "REF"}
+        for net, box, vias, tied, perimeter in self.collectors:
+            print(f"{self.name}: collector ring tied to {net} by {vias} via1 along {tied:.1f} "
+                  f"of its {perimeter:.1f} um, strapped on met2 to the {net} trunk")
+            inside = [d for d in self.device_boxes if contains(box, d[2])]
+            for name, _, drawn in inside:
+                near = [(gap(drawn, other), other_name, sorted(nets & watched))
+                        for other_name, nets, other in self.device_boxes
+                        if nets & watched and other_name != name]
+                if not near:
+                    print(f"{self.name}: {name} has no VFL or REF device in this cell")
+                    continue
+                distance, other_name, nets = min(near)
+                print(f"{self.name}: {name} is {distance:.1f} um from {other_name} "
+                      f"({', '.join(nets)}), the nearest VFL or REF device in this cell")
 
     def _shift_last(self, dy):
         """Move what draw_row just added (rects, tracks, ring sides, wells) by dy."""
@@ -643,11 +732,18 @@ class Cell:
         for i in range(mark["wells"], len(self.wells_drawn)):
             kind, net, box, guard = self.wells_drawn[i]
             self.wells_drawn[i] = (kind, net, shift_box(box, dy), guard)
+        for i in range(mark["collectors"], len(self.collectors)):
+            net, box, *rest = self.collectors[i]
+            self.collectors[i] = (net, shift_box(box, dy), *rest)
+        for i in range(mark["devices"], len(self.device_boxes)):
+            name, nets, box = self.device_boxes[i]
+            self.device_boxes[i] = (name, nets, shift_box(box, dy))
         self.mark()
 
     def mark(self):
         self._mark = dict(rects=len(self.shapes.rects), tracks=len(self.tracks),
-                          sides=len(self.ring_sides), wells=len(self.wells_drawn))
+                          sides=len(self.ring_sides), wells=len(self.wells_drawn),
+                          devices=len(self.device_boxes), collectors=len(self.collectors))
 
     def draw_trunks(self, top):
         """Vertical met3 trunks for ports and nets shared between rows.
@@ -658,6 +754,7 @@ class Cell:
         s = self.shapes
         used = {}
         for net, *_ in self.tracks:
+            net = self.alias.get(net, net)
             used[net] = used.get(net, 0) + 1
         missing = [p for p in self.ports if p not in used]
         if missing:
@@ -669,7 +766,8 @@ class Cell:
 
         spans = {}
         for net in trunk_nets:
-            ends = [(t0, t1, x1) for n, t0, t1, x0, x1 in self.tracks if n == net]
+            ends = [(t0, t1, x1) for n, t0, t1, x0, x1 in self.tracks
+                    if self.alias.get(n, n) == net]
             y0 = ring_bottom if net == self.ground else min(e[0] for e in ends)
             y1 = max(e[1] for e in ends)
             spans[net] = (max(e[2] for e in ends), min(y0, y1 - 2.0), y1)
@@ -704,15 +802,33 @@ class Cell:
         s.rect("met2", a, outer[1], b, outer[1] + RING + 1.0)
         cuts(s, "via2", 0.2, 0.2, shrink((a, outer[1] + RING + 0.2, b, outer[1] + RING + 1.0), 0.065))
 
+        # each collector strap joins the ground trunk along the ring's bottom side
+        for net, box, *_ in self.collectors:
+            a, b = trunks[net][:2]
+            bar = (box[2] - NW_RING, box[1], b, box[1] + NW_RING)
+            s.rect("met2", *bar)
+            cuts(s, "via2", 0.2, 0.2, shrink((a, bar[1], b, bar[3]), 0.065))
+
         # tracks, their vias to the trunks and to rings they cross
-        for net, t0, t1, x0, x1 in self.tracks:
+        strapped = self.plan.get("strap", [])
+        for track_net, t0, t1, x0, x1 in self.tracks:
+            net = self.alias.get(track_net, track_net)
             end = max(trunks[net][1] + 0.1, x1) if net in trunks else x1
             s.rect("met2", x0, t0, end, t1)
             if net in trunks:
                 a, b = trunks[net][:2]
                 cuts(s, "via2", 0.2, 0.2, shrink((a, t0, b, t1), 0.065))
+            if net in strapped and t1 - t0 >= 2.0:
+                # met3 doubles a wide track of the switch path up to its trunk
+                x_end = trunks[net][1] if net in trunks else x1
+                for other, (a, b, c0, c1) in trunks.items():
+                    if other != net and a < x_end + 0.3 and x0 - 0.3 < b and c0 < t1 + 0.3 and t0 - 0.3 < c1:
+                        raise ValueError(f"{self.name}: the {net} strap crosses the {other} trunk")
+                s.rect("met3", x0, t0, x_end, t1)
+                reach = trunks[net][0] - 0.2 if net in trunks and trunks[net][0] > x0 else x_end
+                cuts(s, "via2", 0.2, 0.2, shrink((x0, t0, reach, t1), 0.1))
             for ring_net, box, right_side in self.ring_sides:
-                if ring_net != net:
+                if ring_net != track_net:
                     continue
                 hit = overlap(box, (x0, t0, end, t1))
                 if hit[2] - hit[0] >= RING - 1e-6 and hit[3] - hit[1] > 0.26:
@@ -738,6 +854,17 @@ class Cell:
                                      f"the freewheel's collector ring, under {clearance} um")
 
 
+def contains(outer, inner):
+    return (outer[0] <= inner[0] and outer[1] <= inner[1]
+            and inner[2] <= outer[2] and inner[3] <= outer[3])
+
+
+def gap(a, b):
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return math.hypot(dx, dy)
+
+
 def well_key(device):
     return device.pol, device.hv, device.body
 
@@ -753,20 +880,24 @@ PLANS = {
         rows=[
             [dict(devices=["XFW"], collector=True)],
             # The buffer sits beside the switch's gate end, so SG, D1 and NW stay in one row.
+            # The switch ends its well next to the cascode's, so MID is one short track.
             [dict(devices=["XB1P"]), dict(devices=["XB1N", "XB2S", "XB2N"]),
-             dict(devices=["XB2P", "XW3", "XSW", "XW2", "XW1"]), dict(devices=["XG1", "XG2"]),
+             dict(devices=["XG1", "XG2"]), dict(devices=["XB2P", "XW3", "XW2", "XW1", "XSW"]),
              dict(devices=["XCAS"])],
         ],
         devices={
-            "XSW": dict(finger=9.0),
-            "XCAS": dict(finger=10.0),
-            "XFW": dict(finger=10.0, drain_area=True),
+            "XSW": dict(finger=9.0, columns=3),
+            "XCAS": dict(finger=10.0, columns=3),
+            # The freewheel's source returns on its own wide track, apart from the rings' tie.
+            "XFW": dict(finger=10.0, drain_area=True, source_track="VSS_FW"),
         },
+        alias={"VSS_FW": "VSS"},
         gaps={0: 16.0},
         guard_clearance=15.0,
-        wide={"VRES": 1.2, "MID": 1.2, "LX": 1.2, "VSS": 0.8},
-        trunk={"VRES": 2.0, "MID": 2.0, "LX": 2.0, "VSS": 2.0},
-        order=["SG", "GATE", "NW", "D1", "VRES", "GUARD", "CUT", "RAIL_OK", "VSS", "VFL", "MID", "LX"],
+        wide={"VRES": 4.0, "MID": 6.0, "LX": 4.0, "VSS": 0.8, "VSS_FW": 3.0},
+        strap=["MID", "LX", "VRES"],
+        trunk={"VRES": 3.0, "MID": 2.0, "LX": 3.0, "VSS": 2.0},
+        order=["MID", "VRES", "LX", "SG", "GATE", "NW", "D1", "GUARD", "CUT", "RAIL_OK", "VSS", "VFL"],
     ),
     "escli_level_shifter": dict(
         rows=[
