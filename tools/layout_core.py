@@ -819,11 +819,14 @@ class Cell:
                 a, b = trunks[net][:2]
                 cuts(s, "via2", 0.2, 0.2, shrink((a, t0, b, t1), 0.065))
             if net in strapped and t1 - t0 >= 2.0:
-                # met3 doubles a wide track of the switch path up to its trunk
+                # met3 doubles a wide track of the switch path up to its trunk, or up to
+                # the first trunk of another net in its way
                 x_end = trunks[net][1] if net in trunks else x1
                 for other, (a, b, c0, c1) in trunks.items():
-                    if other != net and a < x_end + 0.3 and x0 - 0.3 < b and c0 < t1 + 0.3 and t0 - 0.3 < c1:
-                        raise ValueError(f"{self.name}: the {net} strap crosses the {other} trunk")
+                    if other != net and c0 < t1 + 0.3 and t0 - 0.3 < c1 and b > x0:
+                        if a < x0 + 0.3:
+                            raise ValueError(f"{self.name}: the {net} strap starts on the {other} trunk")
+                        x_end = min(x_end, a - 0.3)
                 s.rect("met3", x0, t0, x_end, t1)
                 reach = trunks[net][0] - 0.2 if net in trunks and trunks[net][0] > x0 else x_end
                 cuts(s, "via2", 0.2, 0.2, shrink((x0, t0, reach, t1), 0.1))
@@ -880,10 +883,11 @@ PLANS = {
         rows=[
             [dict(devices=["XFW"], collector=True)],
             # The buffer sits beside the switch's gate end, so SG, D1 and NW stay in one row.
-            # The switch ends its well next to the cascode's, so MID is one short track.
+            # The switch ends its well next to the cascode's, so MID is one short track, and
+            # the GUARD well goes past the cascode to keep SG and D1 short.
             [dict(devices=["XB1P"]), dict(devices=["XB1N", "XB2S", "XB2N"]),
-             dict(devices=["XG1", "XG2"]), dict(devices=["XB2P", "XW3", "XW2", "XW1", "XSW"]),
-             dict(devices=["XCAS"])],
+             dict(devices=["XB2P", "XW3", "XW2", "XW1", "XSW"]), dict(devices=["XCAS"]),
+             dict(devices=["XG1", "XG2"])],
         ],
         devices={
             "XSW": dict(finger=9.0, columns=3),
@@ -897,7 +901,7 @@ PLANS = {
         wide={"VRES": 4.0, "MID": 6.0, "LX": 4.0, "VSS": 0.8, "VSS_FW": 3.0},
         strap=["MID", "LX", "VRES"],
         trunk={"VRES": 3.0, "MID": 2.0, "LX": 3.0, "VSS": 2.0},
-        order=["MID", "VRES", "LX", "SG", "GATE", "NW", "D1", "GUARD", "CUT", "RAIL_OK", "VSS", "VFL"],
+        order=["SG", "GATE", "NW", "D1", "MID", "VRES", "LX", "GUARD", "CUT", "RAIL_OK", "VSS", "VFL"],
     ),
     "escli_level_shifter": dict(
         rows=[
