@@ -641,6 +641,7 @@ class Cell:
             y += width + TRACK_SPACE
         plate_y = y + 2.0
         s = Shapes()
+        spans = {}
         x = 0.0
         for cap in self.caps:
             top, bottom = cap["nets"][:2]
@@ -666,20 +667,23 @@ class Cell:
             # bottom plate down to its track on a met3 tab
             t0, t1 = track_y[bottom]
             tab = (plate[2] - 3.0, t0, plate[2] - 0.5, plate[1] + 0.1)
+            spans.setdefault(bottom, []).extend([tab[0], tab[2]])
             s.rect("met3", *tab)
             cuts(s, "via2", 0.2, 0.2, shrink((tab[0], t0, tab[2], t1), 0.1))
 
             # top plate down its met4 tab to a met3 pad on its track
             t0, t1 = track_y[top]
             tab = (left, t0, left + 2.5, top_plate[1] + 0.1)
+            spans.setdefault(top, []).extend([tab[0], tab[2]])
             s.rect("met4", *tab)
             pad = (left, t0, left + 2.5, t1)
             s.rect("met3", *pad)
             cuts(s, "via3", 0.2, 0.2, shrink(pad, 0.1))
             cuts(s, "via2", 0.2, 0.2, shrink(pad, 0.1))
             x = plate[2] + 4.0
+        # Each track starts at its first tab, so REF carries no track under the hold array.
         for net, (t0, t1) in track_y.items():
-            self.tracks.append((net, t0 + y_base, t1 + y_base, 0.0, x))
+            self.tracks.append((net, t0 + y_base, t1 + y_base, min(spans[net]), x))
         self.shapes.add(s, dy=y_base)
         return y_base + s.bbox()[3], y_base
 
