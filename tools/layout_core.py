@@ -914,14 +914,17 @@ PLANS = {
             # The whole latch is one row, so LA, LB, OUT, DS and DR need no trunk. Each
             # pull-down sits beside its cascode and the halves mirror about the latch NMOS.
             # Cross-coupled gates face the axis, so LA and LB each stop near the middle.
-            [dict(devices=["XDS"]), dict(devices=["XKS~"]), dict(devices=["XLP2~"]),
-             dict(devices=["XLN2~", "XCUT", "XON", "XLN1"]), dict(devices=["XLP1", "XOP"]),
-             dict(devices=["XKR"]), dict(devices=["XDR~"])],
+            # The keeper sits outside the latch on the set side, where K and DK swing with
+            # LB and DS, and only its pull to VFL (XMR and its diodes) joins the latch NMOS.
+            [dict(devices=["XKP", "XPK"]), dict(devices=["XDK", "XDS"]), dict(devices=["XKK"]),
+             dict(devices=["XKS~"]), dict(devices=["XLP2~"]),
+             dict(devices=["XMD2", "XMD1", "XMR", "XLN2~", "XCUT", "XON", "XLN1"]),
+             dict(devices=["XLP1", "XOP"]), dict(devices=["XKR"]), dict(devices=["XDR~"])],
         ],
         # Swinging nets take the lowest tracks, LA first since it also drives the output
-        # inverter. Only nets that swing together run side by side (LA with DR, LB with OUT
-        # and DS), so no track couples two opposite nodes.
-        order=["LA", "DR", "VRES", "OUT", "LB", "DS", "VSS", "VFL"],
+        # inverter. Only nets that swing together run side by side (LA with DR, LB with OUT,
+        # DS, DK and K), so no track couples two opposite nodes.
+        order=["LA", "DR", "VRES", "OUT", "LB", "DS", "DK", "K", "PK", "VSS", "VFL"],
     ),
     "escli_rail": dict(
         rows=[
