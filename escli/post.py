@@ -66,7 +66,7 @@ def wake_figures(folder, vdd, root):
     time = _column(vectors, "time", path)
     get = lambda name: stress.node_voltage(vectors, name)
     cycles, sampled = wake.wake_cycles(time, get("xb.clk"), get("xb.pd"), get("xb.xdut.fire"),
-                                       get("xb.xdut.sample"), vdd)
+                                       get("xb.xdut.strobe"), vdd)
     figures = {"cycles": cycles, "sampled_first": int(sampled)}
     figures.update(stress_figures(folder, vectors, root))
     return figures

@@ -5,11 +5,12 @@ import statistics
 from .signals import SignalError, crossings
 
 
-def wake_cycles(time, clock, pd, fire, sample, vdd):
-    """Clock cycles from PD falling to the first FIRE rise, and whether a sample came first.
+def wake_cycles(time, clock, pd, fire, strobe, vdd):
+    """Clock cycles from PD falling to the first FIRE rise, and whether a decision came first.
 
-    Returns (cycles, sampled): sampled is True when SAMPLE rose after PD fell
-    and before that first FIRE.
+    Returns (cycles, sampled): sampled is True when STROBE rose after PD fell
+    and before that first FIRE. STROBE, not SAMPLE, because the preset sample
+    after the hold's release has no strobe and decides nothing.
     """
     level = vdd / 2
     releases = crossings(time, pd, level, "fall")
@@ -26,5 +27,5 @@ def wake_cycles(time, clock, pd, fire, sample, vdd):
     if not fires:
         raise SignalError("no FIRE after PD release")
     first = fires[0]
-    samples = [when for when in crossings(time, sample, level, "rise") if release < when < first]
-    return (first - release) / period, bool(samples)
+    strobes = [when for when in crossings(time, strobe, level, "rise") if release < when < first]
+    return (first - release) / period, bool(strobes)
