@@ -21,7 +21,7 @@ Xbin in_src 0 0 vdd vdd in sky130_fd_sc_hd__buf_2
 Vhold hold_src 0 0
 Xbhold hold_src 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 
-Xdut vdd 0 vres vfl in hold out rail_ok escli_level_shifter
+Xdut vdd 0 vres vfl in hold out rail_ok vfl escli_level_shifter
 
 * next stage: the power stage's gate buffer input, about 10 fF
 Cout out 0 10f

@@ -29,7 +29,7 @@ Cres vres 0 10n
 Xaon vdd 0 clk pd hold 0 0 fire_raw 0 sample strobe fire armed escli_aon
 Xbias vdd 0 ibias pd nb pb pb2 escli_bias
 Xrail vres vfl nb armed 0 rail_ok escli_rail
-Xls_switch vdd 0 vres vfl fire hold switch_gate rail_ok escli_level_shifter
+Xls_switch vdd 0 vres vfl fire hold switch_gate rail_ok vfl escli_level_shifter
 Xpower vres vfl switch_gate lx 0 rail_ok escli_power_stage
 
 * inductor to a buffer held at 1.6 V, so the inductor current is the current through LX

@@ -24,7 +24,7 @@ Xbarm arm_src 0 0 vdd vdd armed sky130_fd_sc_hd__buf_2
 * rail, shifter and stage; Vfm carries every charge the shifter and stage put into VFL
 Xrail vres vfl_rail nb armed 0 rail_ok escli_rail
 Vfm vfl_rail vfl 0
-Xls vdd 0 vres vfl fire hold gate rail_ok escli_level_shifter
+Xls vdd 0 vres vfl fire hold gate rail_ok vfl escli_level_shifter
 Xps vres vfl gate lx 0 rail_ok escli_power_stage
 
 * inductor and buffer
@@ -39,7 +39,7 @@ Cbuf buf 0 100n
 .control
 set num_threads=1
 save gate lx vfl vres rail_ok xls.dr xls.ds xls.la xls.lb xls.reset xls.set xls.cut xps.d1 xps.mid xps.sg
-+ xps.nw xps.cut xps.guard i(lout) i(vfm) v(fire)
++ xps.nw xps.cut xps.guard i(lout) i(vfm) v(fire) xls.k xls.pk xls.dk xls.ms xls.mt
 tran 2n 24u 0 5n
 
 * peak and switch resistance at the peak
@@ -207,8 +207,8 @@ end
 if vds > worst_vds
   let worst_vds = vds
 end
-let vgs = vecmax(abs(v(xls.lb)-v(vres)))
-let vds = vecmax(abs(v(xls.la)-v(vres)))
+let vgs = vecmax(abs(v(xls.lb)-v(xls.pk)))
+let vds = vecmax(abs(v(xls.la)-v(xls.pk)))
 echo ls XLP1 vgs $&vgs vds $&vds
 if vgs > worst_vgs
   let worst_vgs = vgs
@@ -264,6 +264,69 @@ end
 let vgs = vecmax(abs(v(rail_ok)-v(vfl)))
 let vds = vecmax(abs(v(xls.cut)-v(vfl)))
 echo ls XCUT vgs $&vgs vds $&vds
+if vgs > worst_vgs
+  let worst_vgs = vgs
+end
+if vds > worst_vds
+  let worst_vds = vds
+end
+let vgs = vecmax(abs(v(xls.k)-v(vres)))
+let vds = vecmax(abs(v(xls.pk)-v(vres)))
+echo ls XPK vgs $&vgs vds $&vds
+if vgs > worst_vgs
+  let worst_vgs = vgs
+end
+if vds > worst_vds
+  let worst_vds = vds
+end
+let vgs = vecmax(abs(v(vfl)-v(vres)))
+let vds = vecmax(abs(v(xls.k)-v(vres)))
+echo ls XKP vgs $&vgs vds $&vds
+if vgs > worst_vgs
+  let worst_vgs = vgs
+end
+if vds > worst_vds
+  let worst_vds = vds
+end
+let vgs = vecmax(abs(v(vfl)-v(xls.k)))
+let vds = vecmax(abs(v(xls.dk)-v(xls.k)))
+echo ls XKK vgs $&vgs vds $&vds
+if vgs > worst_vgs
+  let worst_vgs = vgs
+end
+if vds > worst_vds
+  let worst_vds = vds
+end
+let vgs = vecmax(abs(v(xls.set)-0))
+let vds = vecmax(abs(v(xls.dk)-0))
+echo ls XDK vgs $&vgs vds $&vds
+if vgs > worst_vgs
+  let worst_vgs = vgs
+end
+if vds > worst_vds
+  let worst_vds = vds
+end
+let vgs = vecmax(abs(v(xls.k)-v(xls.ms)))
+let vds = vecmax(abs(v(xls.la)-v(xls.ms)))
+echo ls XMR vgs $&vgs vds $&vds
+if vgs > worst_vgs
+  let worst_vgs = vgs
+end
+if vds > worst_vds
+  let worst_vds = vds
+end
+let vgs = vecmax(abs(v(xls.ms)-v(xls.mt)))
+let vds = vecmax(abs(v(xls.ms)-v(xls.mt)))
+echo ls XMD1 vgs $&vgs vds $&vds
+if vgs > worst_vgs
+  let worst_vgs = vgs
+end
+if vds > worst_vds
+  let worst_vds = vds
+end
+let vgs = vecmax(abs(v(xls.mt)-v(vfl)))
+let vds = vecmax(abs(v(xls.mt)-v(vfl)))
+echo ls XMD2 vgs $&vgs vds $&vds
 if vgs > worst_vgs
   let worst_vgs = vgs
 end

@@ -37,7 +37,7 @@ Vres res_src 0 10
 Rres res_src vres 10
 Cres vres 0 100n
 Xrail vres vfl nb armed 0 rail_ok escli_rail
-Xls vdd 0 vres vfl fire hold gate rail_ok escli_level_shifter
+Xls vdd 0 vres vfl fire hold gate rail_ok vfl escli_level_shifter
 Xps vres vfl gate lx 0 rail_ok escli_power_stage
 Lout lx lxr 15m
 Rout lxr buf 60

@@ -27,6 +27,6 @@ Xontime VDD 0 PB VREF FIRE TON_DONE escli_ontime
 Xontime_max VDD 0 PB2 VREF FIRE TMAX_DONE escli_ontime_max
 
 * switch
-Xls_switch VDD 0 VRES VFL FIRE HOLD SWITCH_GATE RAIL_OK escli_level_shifter
+Xls_switch VDD 0 VRES VFL FIRE HOLD SWITCH_GATE RAIL_OK VFL escli_level_shifter
 Xpower VRES VFL SWITCH_GATE LX 0 RAIL_OK escli_power_stage
 .ends shot_harness

@@ -1,6 +1,6 @@
 * Escli level shifter, VDD logic to VRES/VFL
 
-.subckt escli_level_shifter VDD VSS VRES VFL IN HOLD OUT RAIL_OK
+.subckt escli_level_shifter VDD VSS VRES VFL IN HOLD OUT RAIL_OK KEEP
 
 * input gating, SET = IN and not HOLD
 * The SET and RESET drivers are l=1, so their edges take about 1 ns. A faster falling
@@ -30,7 +30,7 @@ XKR DR VFL LA LA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=
 * latch, PMOS at VRES and NMOS in an isolated p-well at VFL
 * Most of the flip charge is the PMOS fighting the pull-down while the far node swings,
 * so the latch devices stay near minimum and the load hangs on its own inverter.
-XLP1 LA LB VRES VRES sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XLP1 LA LB PK VRES sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.44 ps=1.44
 XLP2 LB LA VRES VRES sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.13 as=0.13 pd=1.44 ps=1.44
 XLN1 LA LB VFL VFL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
 XLN2 LB LA CUT VFL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
@@ -44,5 +44,19 @@ XON OUT LA CUT VFL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=
 * the rail's RAIL_OK tap, 1.4 to 2.0 V above a working VFL. Under a gap of about 3.2 V
 * (fast) to 3.9 V (slow) it opens, so the latch relaxes to off and OUT rests at VRES.
 XCUT CUT RAIL_OK VFL VFL sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* brown-out keeper, enabled with KEEP at VFL and off with KEEP at VRES
+* While SET is high the keeper's 3 uA runs through XKK and XDK to ground and nowhere else,
+* and K rests about 1.2 V above VFL. If SET dies with VDD, K rises to VRES, XPK cuts the
+* pull-up of LA and XMR pulls LA to VFL, so the latch resets actively. K has its own
+* pull-down, because through DS the keeper would reach VFL by way of XKS and XLN2.
+XKP K KEEP VRES VRES sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XKK DK VFL K K sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XDK DK SET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.7 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XPK PK K VRES VRES sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* two diodes lift XMR's source, so at K's resting level it leaks nothing into VFL
+XMR LA K MS VFL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XMD1 MS MS MT VFL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
+XMD2 MT MT VFL VFL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
 
 .ends

@@ -14,7 +14,7 @@ Xlogic VDDL VSS CLK HOLD WIN_DONE DECIDED ABOVE_HI ABOVE_LO TON_DONE TMAX_DONE
 + SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW escli_logic
 
 * reservoir sampling
-Xls_div VDD VSS VRES VFL SAMPLE HOLD DIV_GATE RAIL_OK escli_level_shifter
+Xls_div VDD VSS VRES VFL SAMPLE HOLD DIV_GATE RAIL_OK VRES escli_level_shifter
 Xdiv VRES DIV_GATE TAP_HI TAP_LO VSS escli_divider
 Xwin VDD VSS PB VREF SAMPLE WIN_DONE escli_window
 
@@ -31,7 +31,7 @@ Xontime VDD VSS PB VREF FIRE TON_DONE escli_ontime
 Xontime_max VDD VSS PB2 VREF FIRE TMAX_DONE escli_ontime_max
 
 * switch
-Xls_switch VDD VSS VRES VFL FIRE HOLD SWITCH_GATE RAIL_OK escli_level_shifter
+Xls_switch VDD VSS VRES VFL FIRE HOLD SWITCH_GATE RAIL_OK VFL escli_level_shifter
 Xpower VRES VFL SWITCH_GATE LX VSS RAIL_OK escli_power_stage
 
 * ARMED pin driver
