@@ -2,13 +2,17 @@
 
 .subckt escli_top VDD VSS VRES LX CLK VREF IBIAS PD ARMED
 
+* power-on reset, joined with PD for each of its consumers
+Xpor VDD VSS POR escli_por
+Xpd_int PD POR VSS VSS VDD VDD PD_INT sky130_fd_sc_hd__or2_1
+
 * bias, floating rail and sequencer supply
-Xbias VDD VSS IBIAS PD NB PB PB2 escli_bias
+Xbias VDD VSS IBIAS PD_INT NB PB PB2 escli_bias
 Xrail VRES VFL NB ARMED_ISO VSS RAIL_OK escli_rail
-Xheader VDD VDDL PD escli_header
+Xheader VDD VDDL PD_INT escli_header
 
 * always-on hold and isolation, sequencer
-Xaon VDD VSS CLK PD HOLD SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW SAMPLE STROBE FIRE ARMED_ISO
+Xaon VDD VSS CLK PD_INT HOLD SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW SAMPLE STROBE FIRE ARMED_ISO
 + escli_aon
 Xlogic VDDL VSS CLK HOLD WIN_DONE DECIDED ABOVE_HI ABOVE_LO TON_DONE TMAX_DONE
 + SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW escli_logic
