@@ -2,19 +2,23 @@
 
 .subckt escli_top VDD VSS VRES LX CLK VREF IBIAS PD ARMED
 
+* power-on reset, joined with PD for each of its consumers
+Xpor VDD VSS POR escli_por
+Xpd_int PD POR VSS VSS VDD VDD PD_INT sky130_fd_sc_hd__or2_1
+
 * bias, floating rail and sequencer supply
-Xbias VDD VSS IBIAS PD NB PB PB2 escli_bias
+Xbias VDD VSS IBIAS PD_INT NB PB PB2 escli_bias
 Xrail VRES VFL NB ARMED_ISO VSS RAIL_OK escli_rail
-Xheader VDD VDDL PD escli_header
+Xheader VDD VDDL PD_INT escli_header
 
 * always-on hold and isolation, sequencer
-Xaon VDD VSS CLK PD HOLD SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW WIN_DONE SAMPLE STROBE FIRE
+Xaon VDD VSS CLK PD_INT HOLD SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW WIN_DONE SAMPLE STROBE FIRE
 + ARMED_ISO escli_aon
 Xlogic VDDL VSS CLK HOLD WIN_DONE DECIDED ABOVE_HI ABOVE_LO TON_DONE TMAX_DONE
 + SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW escli_logic
 
 * reservoir sampling
-Xls_div VDD VSS VRES VFL SAMPLE HOLD DIV_GATE RAIL_OK escli_level_shifter
+Xls_div VDD VSS VRES VFL SAMPLE HOLD DIV_GATE RAIL_OK VRES escli_level_shifter
 Xdiv VDD VRES DIV_GATE SAMPLE TAP_HI TAP_LO VSS escli_divider
 Xwin VDD VSS PB VREF SAMPLE WIN_DONE escli_window
 
@@ -31,7 +35,7 @@ Xontime VDD VSS PB VREF FIRE TON_DONE escli_ontime
 Xontime_max VDD VSS PB2 VREF FIRE TMAX_DONE escli_ontime_max
 
 * switch
-Xls_switch VDD VSS VRES VFL FIRE HOLD SWITCH_GATE RAIL_OK escli_level_shifter
+Xls_switch VDD VSS VRES VFL FIRE HOLD SWITCH_GATE RAIL_OK VFL escli_level_shifter
 Xpower VRES VFL SWITCH_GATE LX VSS RAIL_OK escli_power_stage
 
 * ARMED pin driver
