@@ -39,7 +39,7 @@ Cbuf buf 0 100n
 .control
 set num_threads=1
 save gate lx vfl vres rail_ok xls.dr xls.ds xls.la xls.lb xls.reset xls.set xls.cut xps.d1 xps.mid xps.sg
-+ xps.nw xps.cut xps.guard i(lout) i(vfm) v(fire) xls.k xls.pk xls.dk xls.ms xls.mt
++ xps.nw xps.cut xps.guard i(lout) i(vfm) v(fire) xls.k xls.pk xls.dk xls.ms xls.mt buf
 tran 2n 24u 0 5n
 
 * peak and switch resistance at the peak
@@ -53,7 +53,13 @@ let ps_peak_ma = ipk*1e3
 let ps_ron_ohm = vpk/ilate
 
 * net charge into VFL over the whole shot, gate charge and shoot-through together
-meas tran qvfl integ i(vfm) from=1u to=24u
+* After the freewheel LX rings about the buffer, and the cascode's gate capacitance moves
+* about 0.7 pC in and out of VFL with it, so the charge is read where LX first returns to
+* the buffer's level, as it was before the shot.
+meas tran freewheel_end when v(lx)=0 rise=1 from=7u
+let lx_over_buf = v(lx) - v(buf)
+meas tran shot_end when lx_over_buf=0 rise=1 from=freewheel_end
+meas tran qvfl integ i(vfm) from=1u to=shot_end
 let ps_vfl_charge_pc = -qvfl*1e12
 
 * freewheel
