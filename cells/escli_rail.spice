@@ -56,11 +56,10 @@ XR2 R2 NB R1 VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.5
 XR1 R1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * idle sink
-* Three series units give about three times the reference leg, so the sink returns the
-* drawn divider shifter's charge into VFL every period with the pump's tracking on top.
-* Ten units fell 0.16 pC a period short at slow on the extracted core, five 0.08 pC.
-XCI VFL NB I3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.5 as=1.5 pd=6 ps=6
-XI3 I3 NB I2 VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Two series units give about five times the reference leg, so the sink returns the drawn
+* divider shifter's charge into VFL every period with the pump's tracking on top. With the
+* shifter's brown-out devices, three units fell 0.02 pC a period short at slow.
+XCI VFL NB I2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.5 as=1.5 pd=6 ps=6
 XI2 I2 NB I1 VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XI1 I1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -12,6 +12,11 @@ for a bisection that uses ``reset``, and our bench avoids that.
 After the first landing its benches were run one corner at a time and their waveforms read,
 and the changes that followed were reviewed again by reading. That round gave DR12 to DR26.
 
+The third landing was reviewed by a CI run in a fresh clone, by reading the cells and the
+layout script, and by runs of one corner each: a brown-out deck on the power path, an RC
+extraction of the power stage, the divider on the kit's own ngspice library, and cases that
+start the macro as a real charge-up would. That round gave DR27 to DR39.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 30 26
@@ -231,3 +236,85 @@ and the changes that followed were reviewed again by reading. That round gave DR
      - minor
      - Every NB consumer in the rail and the bias is the new unit.
      - Rows ``rail_gap_idle``, ``rail_gap_boost`` and ``rail_charge_margin`` at every corner.
+   * - DR27
+     - VDD and IBIAS falling during a shot leave the switch's shifter set, so the inductor
+       reaches 5.3 mA, the reservoir empties and VFL goes to -0.58 V.
+     - serious
+     - The switch's shifter is held set by a current from the VDD side (a keeper enabled by
+       its KEEP port) and resets itself from the reservoir side when that current stops.
+       The divider's string has a bottom switch gated by the VDD-level SAMPLE.
+     - Rows ``brownout_conduction``, ``brownout_peak``, ``brownout_vfl`` and
+       ``brownout_divider`` (brownout bench, every corner).
+   * - DR28
+     - VDD rising with PD low wakes the hold chain and the sequencer in any state, and a shot
+       can start below the lower threshold.
+     - serious
+     - A self-biased power-on reset sets the hold chain as PD does.
+     - Rows of the power_up bench (every corner).
+   * - DR29
+     - Capacitance-only extraction hides 30 ohm of wiring in the switch path.
+     - serious
+     - The core configuration extracts the power stage with RC; three contact columns a
+       strip, strapped tracks, the switch's and cascode's wells side by side.
+     - Row ``core_switch_resistance`` on the RC-extracted power stage.
+   * - DR30
+     - The planted layout fault is one that LVS already catches.
+     - serious
+     - A finger length typed ten times too long at the same total width, which LVS passes.
+     - The ``[[fault]]`` of ``signoff/escli_core.toml``, with LVS matching.
+   * - DR31
+     - The freewheel's injected charge is collected at one corner of its ring.
+     - serious
+     - The collector ring is tied along its whole length and the freewheel's source
+       returns on its own strap.
+     - ``make layout`` prints the ring's ties and the distance to the nearest VFL or REF
+       device. No simulation covers the substrate.
+   * - DR32
+     - VFL and REF on the MIM bottom plate carry 305 and 51 fF to VSS.
+     - minor
+     - VRES on the bottom plate, VFL and REF on the top plate, and a twentieth hold unit.
+     - Rows ``rail_shot_droop``, ``rail_charge_margin`` and ``core_rail_gap_idle`` on the
+       extracted rail.
+   * - DR33
+     - FIRE copies armed on the fall of a 0.7 to 2 ns DECIDED pulse while armed changes on
+       its rise.
+     - minor
+     - Armed and FIRE both take the next state on DECIDED's fall from the latches' outputs.
+     - Rows ``flow_slack_slow`` and ``flow_slack_fast``; the episode at three corners; the
+       planted fault ``fire_from_stale_armed`` (``logic_bench``).
+   * - DR34
+     - With the units' sidewall capacitance TAP_HI is 89% settled at the strobe, and both
+       thresholds leave their band at tt.
+     - serious
+     - The divider and refnet cells carry the sidewall term, and the string's bottom is
+       switched too, so it floats at its own level between samples.
+     - Rows ``threshold_upper``, ``threshold_lower``, both mismatch rows, ``tap_hi_settled``
+       and ``tap_lo_settled`` (thresholds bench, every corner); the episode prints
+       ``tap_lo_episode_error_pct``.
+   * - DR35
+     - A VDD detector on 1 nA takes 5 to 120 us to act.
+     - serious
+     - The bound comes from the reservoir side (DR27), and the reset pulls the latch.
+     - The brownout bench.
+   * - DR36
+     - With a collapsed rail the first shot after power-up comes 20 to 30 cycles after VDD.
+     - serious
+     - The first shot is counted from the reset's release and RAIL_OK both being good.
+     - Row ``power_up_first_shot`` (power_up bench).
+   * - DR37
+     - The draft idle table did not add up.
+     - serious
+     - The idle bench's split is the starting point, and the stretch row stands unmet.
+     - Idle bench; ``idle_power_stretch`` in ``signoff/pending``.
+   * - DR38
+     - The draft run-cost plan could not reach 120 CPU-min.
+     - serious
+     - New benches start from the shortest state that shows their event.
+     - ``.ci/run`` prints its CPU time and wall time; ``bench_cpu_budgets`` in
+       ``signoff/pending``.
+   * - DR39
+     - The power-on reset was budgeted at typical only.
+     - serious
+     - Its draw counts in the power-down rows at fast and 70 C, and its release level has a
+       window at every corner.
+     - Row ``pd_leakage_vdd`` at fast; the power_up bench prints the release level.
