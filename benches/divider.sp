@@ -41,15 +41,16 @@ save v(strobe) v(gate) v(sample) v(vres) v(tap_hi) v(tap_lo) v(inn_hi) v(inn_lo)
 tran 2n 14u 0 10n
 
 * final values from the operating point, switches on
+* At 9 V TAP_LO sits above its guard's clamp at slow, so its settling is read on the string side.
 meas tran hi_final find v(tap_hi) at=0
-meas tran lo_final find v(tap_lo) at=0
+meas tran lo_final find v(xdut.string_lo) at=0
 meas tran float_v find v(xdut.string_hi) at=9.9u
 meas tran float_top_v find v(xdut.top) at=9.9u
 meas tran gate_t when v(gate)=6.75 fall=1
 let tsample = gate_t + 2u
 set ts = "$&tsample"
 meas tran hi_at find v(tap_hi) at=$ts
-meas tran lo_at find v(tap_lo) at=$ts
+meas tran lo_at find v(xdut.string_lo) at=$ts
 meas tran charge integ i(vmeas) from=0.05u to=14u
 let vgs_sw = v(vres) - v(gate)
 let vds_sw = v(vres) - v(xdut.top)
