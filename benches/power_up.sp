@@ -1,0 +1,92 @@
+Escli power-up with PD low, VDD and IBIAS rising in 100 us and the rail collapsed
+
+.include $ROOT/cells/escli_top.spice
+.include $ROOT/benches/step_guide.spice
+
+* macro in its application circuit, VDD and IBIAS rising together from VSTART
+* The buffer is held by a source, so the charge through LX is a named branch.
+.subckt power_up_bench VRES CLK_SRC VSTART
+Vvdd vdd_src 0 pwl(0 {vstart} {100u * (1 - vstart / vdd)} {vdd})
+Rvdd vdd_src VDD 1
+Cvdd VDD 0 100p
+Vbench VBENCH 0 {vdd}
+Xclk CLK_SRC 0 0 VBENCH VBENCH CLK sky130_fd_sc_hd__buf_2
+Xpd 0 0 0 VBENCH VBENCH PD sky130_fd_sc_hd__buf_2
+Vref vref_src 0 0.9
+Rref vref_src VREF 10k
+Bbias VBENCH IBIAS i = 10n * v(VDD) / {vdd}
+Cibias IBIAS 0 1p
+Clx LX 0 10p
+Lbuck LX lx_r 15m
+Rbuck lx_r lx_s 60
+Vil lx_s VBUF 0
+Vbuf VBUF 0 1.6
+Xdut VDD 0 VRES LX CLK VREF IBIAS PD ARMED escli_top
+Carmed ARMED 0 1p
+.ends power_up_bench
+
+Vclk clk_src 0 pulse(0 {vdd} 20u 5n 5n 50u 100u)
+.param vres0=5.5 vstart=0.7
+Vres vres_src 0 {vres0}
+Rres vres_src vres 1k
+Cres vres 0 10n
+Xb vres clk_src vstart power_up_bench
+Xguide 0 step_guide
+
+* the state that fires: HOLD low, FIRE_RAW and ARMED_RAW high, at VSTART
+* The rail sits collapsed, 0.8 V under the reservoir, as the pump leaves it with VDD absent.
+.ic v(xb.xdut.hold)=0 v(xb.xdut.fire_raw)={vstart} v(xb.xdut.armed_raw)={vstart}
+.ic v(xb.xdut.vfl)={vres0 - 0.8}
+.ic v(xb.xdut.tap_hi)=0 v(xb.xdut.tap_lo)=0 v(xb.xdut.xdiv.n1)=0 v(xb.xdut.xdiv.n4)=0
++ v(xb.xdut.xdiv.n5)=0 v(xb.xdut.xdiv.n6)=0 v(xb.xdut.xdiv.n7)=0 v(xb.xdut.xdiv.n8)=0
++ v(xb.xdut.xdiv.n9)=0 v(xb.xdut.xdiv.n10)=0 v(xb.xdut.xdiv.n11)=0 v(xb.xdut.xdiv.n12)=0
++ v(xb.xdut.xdiv.n13)=0 v(xb.xdut.xdiv.n14)=0 v(xb.xdut.xdiv.n15)=0 v(xb.xdut.xdiv.n16)=0
++ v(xb.xdut.xdiv.n17)=0 v(xb.xdut.xdiv.n18)=0 v(xb.xdut.xdiv.n19)=0 v(xb.xdut.xdiv.top)=0
+.ic v(xb.xdut.above_hi)=0 v(xb.xdut.below_hi)={vstart} v(xb.xdut.above_lo)=0 v(xb.xdut.below_lo)={vstart}
+
+.control
+set num_threads=1
+
+save v(xb.vdd) v(vres) v(xb.lx) i(v.xb.vil) v(xb.xdut.por) v(xb.xdut.hold) v(xb.xdut.fire)
++ v(xb.xdut.rail_ok) v(xb.xdut.vfl) v(xb.xdut.switch_gate)
+
+* reservoir at 5.5 V, under the lower threshold: nothing may cross LX
+alterparam vres0=5.5
+reset
+tran 100n 400u 0 1u
+let q = integ(i(v.xb.vil))
+let low_charge_nc = vecmax(abs(q)) * 1e9
+let vsup = v(xb.vdd)
+let released = (v(xb.xdut.por) lt (vsup / 2)) * (vsup gt 1)
+let t_release = vecmin(time + 1 * (released lt 0.5))
+let release_tran_v = vecmax(vsup * (time lt t_release))
+let hold_rel = vecmin(time + 1 * (v(xb.xdut.hold) gt (vsup / 2)) + 1 * (time lt t_release))
+let hold_release_us = hold_rel * 1e6
+print release_tran_v low_charge_nc hold_release_us
+
+* reservoir at 10 V: first shot counted from the release and RAIL_OK both being good
+alterparam vres0=10
+reset
+tran 100n 400u 0 1u
+let vsup = v(xb.vdd)
+let released = (v(xb.xdut.por) lt (vsup / 2)) * (vsup gt 1)
+let t_release = vecmin(time + 1 * (released lt 0.5))
+let ok = (v(xb.xdut.rail_ok) - v(xb.xdut.vfl)) gt 1.2
+let t_rail_ok = vecmin(time + 1 * (ok lt 0.5))
+let t_good = t_release
+if t_rail_ok > t_good
+  let t_good = t_rail_ok
+end
+let fired = v(xb.xdut.fire) gt (vsup / 2)
+let t_fire = vecmin(time + 1 * (fired lt 0.5) + 1 * (time lt t_good))
+let first_shot_cycles = 99
+if t_fire < 1
+  let first_shot_cycles = (t_fire - t_good) / 100u
+end
+let rail_ok_us = t_rail_ok * 1e6
+if t_rail_ok > 1
+  let rail_ok_us = 99999
+end
+print first_shot_cycles rail_ok_us
+.endc
+.end
