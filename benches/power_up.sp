@@ -80,11 +80,11 @@ end
 let fired = v(xb.xdut.fire) gt (vsup / 2)
 let t_fire = vecmin(time + 1 * (fired lt 0.5) + 1 * (time lt t_good))
 let first_shot_cycles = 99
-if t_fire < 1
+if t_fire < 0.5
   let first_shot_cycles = (t_fire - t_good) / 100u
 end
 let rail_ok_us = t_rail_ok * 1e6
-if t_rail_ok > 1
+if t_rail_ok > 0.5
   let rail_ok_us = 99999
 end
 print first_shot_cycles rail_ok_us
