@@ -83,9 +83,14 @@ Xs vdd2 vres2 ibias2 pd sample_src string_in vfl2 sample_path
 + v(xs.xdiv.n15)={0.487*9} v(xs.xdiv.n16)={0.487*9} v(xs.xdiv.n17)={0.487*9}
 + v(xs.xdiv.n18)={0.487*9} v(xs.xdiv.n19)={0.487*9} v(xs.xdiv.top)={0.487*9}
 
+* At chgtol=1e-15 the sequencer's SAMPLE flop fell by itself as WIN_DONE rose, in the step
+* before the decision, and no shot came; a tenth of that charge keeps the flop.
+.options chgtol=1e-16
+
 .control
 set num_threads=1
 save v(vdd) v(vres) v(lx) v(vfl) v(fire) i(vil) v(vres2) v(vfl2) v(xs.sample) i(vstring)
++ v(xs.tap_hi) v(xs.tap_lo) v(xs.xdiv.string_hi) v(xs.xdiv.string_lo)
 tran 10n 233u 0 1u
 
 * shot case
@@ -116,9 +121,19 @@ let divider_after_loss_us = (t_string - 220.5u) * 1e6
 meas tran divider_end find istring at=232.9u
 let divider_end_na = divider_end * 1e9
 meas tran vfl2_min_v min v(vfl2) from=200u
+
+* tap guards: the string charges to the reservoir through the top switch once the bottom opens
+let guard_hi = v(xs.xdiv.string_hi) - v(xs.tap_hi)
+let guard_lo = v(xs.xdiv.string_lo) - v(xs.tap_lo)
+meas tran guard_hi_max max guard_hi from=200u
+meas tran guard_lo_max max guard_lo from=200u
+let guard_vds_max_v = guard_hi_max
+if guard_lo_max > guard_vds_max_v
+  let guard_vds_max_v = guard_lo_max
+end
 meas tran vres2_end_v find v(vres2) at=232.9u
 
 print conduction_after_loss_us shot_conduction_us peak_after_loss_ma vfl_min_v vres_end_v
-print divider_after_loss_us divider_end_na vfl2_min_v vres2_end_v
+print divider_after_loss_us divider_end_na vfl2_min_v vres2_end_v guard_vds_max_v
 .endc
 .end

@@ -34,10 +34,18 @@ Xb vres clk_src vstart power_up_bench
 Xguide 0 step_guide
 
 * the state that fires: HOLD low, FIRE_RAW and ARMED_RAW high, at VSTART
-* The rail sits collapsed, 0.8 V under the reservoir, as the pump leaves it with VDD absent.
+* At 5.5 V the rail sits collapsed, 0.8 V under the reservoir, as the pump leaves it with VDD
+* absent. At 10 V it starts good, 4.5 V under the reservoir, as a brown-out leaves it, because
+* then nothing but the reset stops the first shot, and the count runs from the reset's
+* release alone. A collapsed rail at 10 V hands over to the follower about 2 ms after VDD
+* returns (rail_startup bench, second order of power-up), far past this run.
+.param gap0=0.8
 .ic v(xb.xdut.hold)=0 v(xb.xdut.fire_raw)={vstart} v(xb.xdut.armed_raw)={vstart}
-.ic v(xb.xdut.vfl)={vres0 - 0.8}
-.ic v(xb.xdut.tap_hi)=0 v(xb.xdut.tap_lo)=0 v(xb.xdut.xdiv.n1)=0 v(xb.xdut.xdiv.n4)=0
+.ic v(xb.xdut.vfl)={vres0 - gap0}
+
+* divider string discharged, as a long power-down leaves it
+.ic v(xb.xdut.tap_hi)=0 v(xb.xdut.tap_lo)=0 v(xb.xdut.xdiv.bottom)=0 v(xb.xdut.xdiv.n1)=0
++ v(xb.xdut.xdiv.string_hi)=0 v(xb.xdut.xdiv.string_lo)=0 v(xb.xdut.xdiv.n4)=0
 + v(xb.xdut.xdiv.n5)=0 v(xb.xdut.xdiv.n6)=0 v(xb.xdut.xdiv.n7)=0 v(xb.xdut.xdiv.n8)=0
 + v(xb.xdut.xdiv.n9)=0 v(xb.xdut.xdiv.n10)=0 v(xb.xdut.xdiv.n11)=0 v(xb.xdut.xdiv.n12)=0
 + v(xb.xdut.xdiv.n13)=0 v(xb.xdut.xdiv.n14)=0 v(xb.xdut.xdiv.n15)=0 v(xb.xdut.xdiv.n16)=0
@@ -48,7 +56,7 @@ Xguide 0 step_guide
 set num_threads=1
 
 save v(xb.vdd) v(vres) v(xb.lx) i(v.xb.vil) v(xb.xdut.por) v(xb.xdut.hold) v(xb.xdut.fire)
-+ v(xb.xdut.rail_ok) v(xb.xdut.vfl) v(xb.xdut.switch_gate)
++ v(xb.xdut.rail_ok) v(xb.xdut.vfl) v(xb.xdut.switch_gate) v(xb.xdut.strobe)
 
 * reservoir at 5.5 V, under the lower threshold: nothing may cross LX
 alterparam vres0=5.5
@@ -66,6 +74,7 @@ print release_tran_v low_charge_nc hold_release_us
 
 * reservoir at 10 V: first shot counted from the release and RAIL_OK both being good
 alterparam vres0=10
+alterparam gap0=4.5
 reset
 tran 100n 400u 0 1u
 let vsup = v(xb.vdd)
@@ -87,6 +96,12 @@ let rail_ok_us = t_rail_ok * 1e6
 if t_rail_ok > 0.5
   let rail_ok_us = 99999
 end
-print first_shot_cycles rail_ok_us
+
+* no shot before the first decision after the release
+let decided = (v(xb.xdut.strobe) gt (vsup / 2)) * (time gt t_release)
+let t_decision = vecmin(time + 1 * (decided lt 0.5))
+let q = integ(i(v.xb.vil))
+let early_charge_nc = vecmax(abs(q) * (time lt t_decision)) * 1e9
+print first_shot_cycles rail_ok_us early_charge_nc
 .endc
 .end

@@ -22,11 +22,16 @@ We build on the multiple energy-shot transfer (Smart power management silicon in
           ABOVE_HI, ABOVE_LO, DECIDED     │     │      │
                            escli_window ──┘     │      │
                  escli_ontime, escli_ontime_max ┘      │
- PD ──► escli_aon (hold, isolation) ──► escli_header (sequencer supply)
- PD ──► escli_bias (NB, PB, PB2)
+ PD ─┬─ or ◄── escli_por (power-on reset)
+      └─► PD_INT ──► escli_aon (hold, preset sample, isolation) ──► escli_header (sequencer supply)
+          PD_INT ──► escli_bias (NB, PB, PB2)
 ```
 
 The rail starts by itself. While VFL sits above its reference (a gap under about 3.3 V at fast and 3.9 V at slow), a start-up sink draws about 40 nA from VFL, and RAIL_OK, a tap of the rail's reference stack, holds both level shifters off and cuts the gate buffer's path to VFL, so the switch gate rests at its off level. Once the gap is good the start-up sink draws under 1 pA. The switch's n-well follows the higher of VRES and MID, so an empty reservoir cannot be charged from the buffer through the switch.
+
+The divider string is switched at both ends, at the top by a PMOS from its level shifter and at the bottom by a 10 V NMOS on the VDD-level SAMPLE. Between samples it floats at about half the reservoir, so a sample starts from a state that excites no slowest mode and TAP_HI settles within the window even with the units' full sidewall capacitance, which the cell carries as explicit capacitors because the kit's combined models leave it out. A native NMOS with its gate at VDD guards each comparator input from the floating string, and the reference networks carry copies of the guard. When the hold releases, the always-on block takes one preset sample with STROBE and FIRE blocked, so a string discharged by a long power-down has reached its floating level before the first sample that counts.
+
+VDD may go away at any moment, since the node has no battery. The switch's level shifter holds its set state only while the set pull-down carries a keeper current of about 3.3 uA from the reservoir, so when SET dies with VDD the keeper resets the latch from the reservoir side and the shot ends within about a microsecond. The divider's copy has its keeper disabled, because its current through every 2.3 us sampling window would cost about 660 nW; its string stops conducting as the bottom switch opens with VDD. A self-biased power-on reset, ORed with PD, sets the hold chain while VDD is under about 1.35 to 1.43 V, so a macro that powers up with PD low starts in reset and releases as after PD's fall.
 
 ## Ports
 
