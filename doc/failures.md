@@ -131,3 +131,71 @@ DECIDED falls 0.22 ns after STROBE at fast and 0.51 ns at slow, so its high time
 
 ### The stock power grid refused a 30 um core
 A 50 x 50 um die with a 30 um core stopped the flow's power grid with PDN-0185, because its first met4 and met5 straps need about 29 um of core on each side. The die is 60 x 60 um with a 40 um core (flow bench).
+
+## Divider with its full capacitance
+
+### Thresholds left their band with the units' sidewall capacitance (DR34)
+On the kit's own ngspice library a unit carries 9.68 fF at each end against 2.15 fF in the combined models that signoff loads, and with the string discharged before each sample TAP_HI read 0.794 V at 9 V, 5 ns before the strobe. Every upper trial up to 9.66 V and every lower trial up to 6.56 V read below (thresholds deck on the kit's library, tt, run outside signoff). The cell now carries the edge term as explicit capacitors and the string is switched at both ends, so it floats near half the reservoir between samples and TAP_HI is 100.1% settled at the strobe (thresholds bench, tt).
+
+### Floating taps put half the reservoir on the comparator inputs
+With both ends switched every string node floats near 0.49 of the reservoir (4.4 V at 9 V), which the comparators' 1.8 V input gates cannot take, and the whole reservoir after VDD falls with SAMPLE high. A native NMOS with its gate at VDD between each tap and its comparator clamps the input about 0.3 V under VDD (divider bench, tt).
+
+### A guard gated by SAMPLE let the precharge kick the input to 2.4 V
+Once SAMPLE fell the comparator input floated, and STROBE's fall lifted TAP_LO to 2.42 V until the next sample. The guard's gate moved to VDD (divider bench, tt).
+
+### A guard on the tap alone moved the upper threshold to 8.76 V
+The comparator's kickback no longer met the same load on both inputs. Copying the guard and its capacitor into the reference networks gave 8.89 V (thresholds bench, tt).
+
+### Starting a trial with the divider on collapsed the rail
+With SAMPLE high at the operating point, the 6.0 and 6.075 V trials found the rail at a 1.8 V gap, the shifter in its safe default and the taps at 0 V. Trials now start from the floating string by `.ic` with the divider off at the operating point (thresholds bench, tt).
+
+### An input above its clamp took the precharge kick at slow
+TAP_LO at 9 V sits at 1.36 V, above a clamp near 1.3 V at 1.62 V of VDD, so the guard was off when STROBE fell and the input reached 2.13 V. A 20 fF MIM capacitor on each input holds it to 1.63 V, and a 57 fF one read 0.6% high because it moves its charge through the string every sample (divider bench, slow and tt). The divider bench's TAP_LO figure, which read 105.9% there because it measured the clamp, is now read on the string side of the guard.
+
+### A coarser step near STROBE moved the upper threshold one bracket
+A 100 ns step cap gave 8.934 V against 8.891 V with 20 ns, and a 5 ns guide around STROBE broke `bisection_repeat` (6.5 uV). The bench keeps a 20 ns cap (thresholds bench, tt).
+
+## Supply loss and power-up
+
+### A keeper on DS never reset the switch shifter
+Through DS the keeper's current reached VFL by way of the cascode and the latch NMOS, so the keeper node stayed 1.2 V above VFL and the latch held, with a 5.31 mA peak and VFL at 0.42 V. The keeper node K now has its own pull-down, gated by SET (brownout bench, tt).
+
+### The keeper's gate 10 V above its drain leaked in the divider copy
+With KEEP at VRES and the keeper's drain at ground, it leaked 8.9 nA while SET was high. Ending the keeper at K limits that voltage to about 4 V and the leak to 0.16 nA (level_shifter bench, tt).
+
+### The reset pull-down alone could not beat the latch PMOS
+XMR through two diodes took LA only to about 7 V and pushed its current into VFL, which rose 0.9 V, and the switch stayed on (4.04 mA peak). XPK now cuts the latch PMOS's supply when K rises (brownout bench, tt).
+
+### The divider keeps conducting, or its guards see the reservoir, after VDD falls with SAMPLE high
+With the top switch alone the string drew 450 nA at the end of the run, twice the pump (brownout bench, three corners). The bottom switch on the VDD-level SAMPLE cuts the DC path as VDD falls, but the top switch stays on, so the string charges to the reservoir through it: its current stays above 20 nA for 10.3 us and the native guards see 7.95 V drain-source 12.5 us after the loss (brownout bench, tt). Enabling the keeper in the divider's copy opened the top switch 0.82 us after the loss (the same bench run by hand at tt with KEEP at VFL), but its 3.3 uA through every 2.35 us window would add about 660 nW of idle power. Both rows stand on the pending list.
+
+### A divider-ratio reset released at 0.25 V
+A thick NMOS at half of VDD passes nanoamps while a mirrored PMOS-diode stack carries picoamps, so the first power-on reset never held above 0.25 V. A thick diode stack biases the sense pair now (scratch DC sweep, tt).
+
+### The reset dropped at slow with a thin output inverter
+SENSE rests near 0.4 VDD at slow, so RESET was low from 0.6 to 1.2 V. A thick-oxide l=1 inverter fixed it, and l=2 moved the slow release to 1.68 V, above 1.62 V (scratch DC sweep, slow).
+
+### The brown-out bench's SAMPLE flop fell by itself
+At chgtol 1e-15 the sequencer's SAMPLE flop dropped as WIN_DONE rose, with no clock, reset or DECIDED, so no decision and no shot came. Its RESET_B stayed at 1.79 V. The same deck at chgtol 1e-16 or reltol 5e-5 fires normally, and the bench now sets chgtol 1e-16 (brownout bench, tt, with signoff's start-up file).
+
+### The rail's charge budget fell 0.02 pC short at slow
+The shifter's brown-out devices add latch-node capacitance, so the divider's copy put 0.369 pC a period into VFL at slow against 0.410 pC from three series sink units. Two series units return 0.495 pC and leave 0.058 pC of margin (rail_budget bench, slow).
+
+## Drawn core, second drawing
+
+### Contact columns barely lowered the switch's RC resistance
+Magic's RC netlist keeps about 3 ohm in each side of the switch's strips whether they carry 3 or 5 contact columns, so the path read 102.1 ohm at fast with the columns alone. The cascode grew to w=300 and the tracks were doubled in metal3, which gives 95.9 ohm (core_power_stage bench, fast, RC netlist).
+
+### The switch's VFL charge read the LX ring
+After the freewheel LX rings about the buffer from -0.6 to 4.2 V, and the cascode's gate overlap moves 0.145 pC per volt through VFL, so the figure at the bench's 24 us end depended on the ring's phase (2.14 pC, against 1.50 pC during the freewheel). The charge is now read where LX first returns to the buffer's level, as it was before the shot, which gives 1.88 pC at slow (power_stage bench, slow, extracted).
+
+### A guard well between the switch and cascode doubled the SG and D1 wiring
+It lengthened SG and D1 by a whole well (33.5 and 24.6 fF), and the rail droop read 395 mV. Placing the guard well past the cascode brought them to 22.5 and 13.1 fF and the droop to 328.6 mV (rail bench, slow, extracted).
+
+### A finger typed ten times too long also fails LU.3
+The 90 um finger puts p-diff more than 15 um from the n-well's only tap strip, so Magic's DRC reports it as well as the switch row. LVS still matches (the fault applied to a copy).
+
+## Logic, second round
+
+### The flow put the latch outputs a period late
+With armed and FIRE both on DECIDED's fall, ABOVE_HI and ABOVE_LO, constrained against DECIDED's rise, were captured by the first fall after it and read -99998 ns of slack. Their input delays now count from the fall before (flow bench, both corners).
