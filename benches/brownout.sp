@@ -31,7 +31,7 @@ Xpower VRES VFL SWITCH_GATE LX 0 RAIL_OK escli_power_stage
 Xbias VDD 0 IBIAS PD NB PB PB2 escli_bias
 Xrail VRES VFL NB 0 0 RAIL_OK escli_rail
 Xsample SAMPLE_SRC 0 0 VDD VDD SAMPLE sky130_fd_sc_hd__buf_2
-Xls_div VDD 0 VRES VFL SAMPLE 0 DIV_GATE RAIL_OK VRES escli_level_shifter
+Xls_div VDD 0 VRES VFL SAMPLE 0 DIV_GATE RAIL_OK escli_sample_shifter
 Xdiv VDD STRING_IN DIV_GATE SAMPLE TAP_HI TAP_LO 0 escli_divider
 .ends sample_path
 

@@ -21,7 +21,7 @@ Xbarm arm_src 0 0 vdd vdd armed sky130_fd_sc_hd__buf_2
 Rres vres_src vres 100
 Cres vres 0 10n
 Xrail vres vfl nb armed 0 rail_ok escli_rail
-Xdiv vdd 0 vres_div vfl in hold div_out rail_ok vres_div escli_level_shifter
+Xdiv vdd 0 vres_div vfl in hold div_out rail_ok escli_sample_shifter
 * divider switch gate, about 10 fF
 Xsw sw_d div_out vres vres sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
 Rsw sw_d 0 1meg

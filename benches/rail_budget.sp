@@ -25,7 +25,7 @@ Xbias vdd 0 ibias tie_low nb pb pb2 escli_bias
 Xrail vres vfl nb tie_low rail_vss rail_ok escli_rail
 Vsink rail_vss 0 0
 Vls vfl vfl_ls 0
-Xls_div vdd 0 vres vfl_ls sample tie_low div_gate rail_ok vres escli_level_shifter
+Xls_div vdd 0 vres vfl_ls sample tie_low div_gate rail_ok escli_sample_shifter
 Xdiv vdd vres div_gate sample tap_hi tap_lo 0 escli_divider
 
 * divider string floating at its level, 0.487 of the reservoir between samples (divider bench)

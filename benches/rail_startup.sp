@@ -4,7 +4,7 @@ Escli floating rail start-up while the pump charges the reservoir, in both order
 .subckt startup_chain VDD VRES IBIAS HOLD SAMPLE FIRE ARMED VFL LX RAIL_OK
 Xbias VDD 0 IBIAS HOLD NB PB PB2 escli_bias
 Xrail VRES VFL NB ARMED 0 RAIL_OK escli_rail
-Xls_div VDD 0 VRES VFL SAMPLE HOLD DIV_GATE RAIL_OK VRES escli_level_shifter
+Xls_div VDD 0 VRES VFL SAMPLE HOLD DIV_GATE RAIL_OK escli_sample_shifter
 * divider switch, its drain into the 20 Mohm string
 Xdiv_sw DIV_TOP DIV_GATE VRES VRES sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
 Rstring DIV_TOP 0 20meg

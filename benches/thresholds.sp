@@ -29,7 +29,7 @@ Cres vres 0 10n
 * sensing path as in the macro
 Xbias vdd 0 ibias tie_low nb pb pb2 escli_bias
 Xrail vres vfl nb tie_low 0 rail_ok escli_rail
-Xls_div vdd 0 vres vfl sample tie_low div_gate rail_ok vres escli_level_shifter
+Xls_div vdd 0 vres vfl sample tie_low div_gate rail_ok escli_sample_shifter
 Xdiv vdd vres div_gate sample tap_hi tap_lo 0 escli_divider
 Xwin vdd 0 pb vref sample win_done escli_window
 Xstrobe win_done 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2

@@ -18,7 +18,7 @@ Xlogic VDDL VSS CLK HOLD WIN_DONE DECIDED ABOVE_HI ABOVE_LO TON_DONE TMAX_DONE
 + SAMPLE_RAW STROBE_RAW FIRE_RAW ARMED_RAW escli_logic
 
 * reservoir sampling
-Xls_div VDD VSS VRES VFL SAMPLE HOLD DIV_GATE RAIL_OK VRES escli_level_shifter
+Xls_div VDD VSS VRES VFL SAMPLE HOLD DIV_GATE RAIL_OK escli_sample_shifter
 Xdiv VDD VRES DIV_GATE SAMPLE TAP_HI TAP_LO VSS escli_divider
 Xwin VDD VSS PB VREF SAMPLE WIN_DONE escli_window
 

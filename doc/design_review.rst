@@ -242,15 +242,18 @@ start the macro as a real charge-up would. That round gave DR27 to DR39.
      - serious
      - The switch's shifter is held set by a current from the VDD side (a keeper enabled by
        its KEEP port) and resets itself from the reservoir side when that current stops.
-       The divider's string has a bottom switch gated by the VDD-level SAMPLE.
-     - Rows ``brownout_conduction``, ``brownout_peak``, ``brownout_vfl`` and
-       ``brownout_divider`` (brownout bench, every corner).
+       The divider's string has a bottom switch gated by the VDD-level SAMPLE, and its own
+       shifter without the keeper.
+     - Rows ``brownout_conduction``, ``brownout_peak``, ``brownout_vfl``,
+       ``brownout_divider`` and ``brownout_guard_vds`` (brownout bench, every corner); the
+       last two are not met and stand in ``signoff/pending``.
    * - DR28
      - VDD rising with PD low wakes the hold chain and the sequencer in any state, and a shot
        can start below the lower threshold.
      - serious
      - A self-biased power-on reset sets the hold chain as PD does.
-     - Rows of the power_up bench (every corner).
+     - Rows ``power_up_low_charge``, ``power_up_no_early_shot``, ``por_release`` and
+       ``por_held`` (power_up and por benches, every corner).
    * - DR29
      - Capacitance-only extraction hides 30 ohm of wiring in the switch path.
      - serious

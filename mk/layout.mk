@@ -1,6 +1,6 @@
 # Drawn core: GDS of the power stage, level shifter and rail, and a PNG of each
 
-LAYOUT_CELLS := escli_power_stage escli_level_shifter escli_rail
+LAYOUT_CELLS := escli_power_stage escli_level_shifter escli_sample_shifter escli_rail
 
 .PHONY: layout
 layout: python-packages

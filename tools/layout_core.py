@@ -926,6 +926,22 @@ PLANS = {
         # DS, DK and K), so no track couples two opposite nodes.
         order=["LA", "DR", "VRES", "OUT", "LB", "DS", "DK", "K", "PK", "VSS", "VFL"],
     ),
+    "escli_sample_shifter": dict(
+        rows=[
+            [dict(devices=["XGN1", "XGN2", "XGI1", "XGR1"])],
+            [dict(devices=["XGN3", "XGN4", "XGI2", "XGR2"])],
+            # The whole latch is one row, so LA, LB, OUT, DS and DR need no trunk. Each
+            # pull-down sits beside its cascode and the halves mirror about the latch NMOS.
+            # Cross-coupled gates face the axis, so LA and LB each stop near the middle.
+            [dict(devices=["XDS"]), dict(devices=["XKS~"]), dict(devices=["XLP2~"]),
+             dict(devices=["XLN2~", "XCUT", "XON", "XLN1"]), dict(devices=["XLP1", "XOP"]),
+             dict(devices=["XKR"]), dict(devices=["XDR~"])],
+        ],
+        # Swinging nets take the lowest tracks, LA first since it also drives the output
+        # inverter. Only nets that swing together run side by side (LA with DR, LB with OUT
+        # and DS), so no track couples two opposite nodes.
+        order=["LA", "DR", "VRES", "OUT", "LB", "DS", "VSS", "VFL"],
+    ),
     "escli_rail": dict(
         rows=[
             [dict(devices=[f"XR{i}" for i in range(10, 0, -1)])],
