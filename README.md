@@ -60,23 +60,23 @@ The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the
 | Shots started by one clock edge | at most 1 | episode | extracted core | 1 | 0 | yes |
 | Shots started below 5.7 V | 0 | episode | extracted core | 0 | 0 | yes |
 | First-shot peak, 9 V into 1.6 V | 1.5 to 2.5 mA | shot | extracted core | 1.81 (fast) to 2.14 mA (slow), 2.01 at tt | 0.31 mA | yes |
-| Idle power at 8.5 V, typical | at most 300 nW (stretch 150) | idle, tt, after the fix | extracted core | IDLE_TT nW | IDLE_MARGIN nW | yes (stretch no) |
+| Idle power at 8.5 V, typical | at most 300 nW (stretch 150) | idle, tt, after the fix | extracted core | 256.6 nW | 43.4 nW | yes (stretch no) |
 | Upper threshold | 8.55 to 9.45 V | thresholds | extracted core | 8.85 (slow) to 8.93 V (tt); 8.89 V at tt after the fix | 0.30 V | yes |
 | Lower threshold | 5.7 to 6.3 V | thresholds | extracted core | 5.98 to 6.02 V; 5.98 V at tt after the fix | 0.28 V | yes |
 | Thresholds at three sigma of mismatch | as above | thresholds, 30 samples at each corner | extracted core | upper 8.69 (slow) to 9.09 V (tt), lower 5.86 (slow) to 6.12 V (fast) | 0.14 V | yes |
-| Wake delay from PD release | at most 4 cycles | wake | extracted core | 3.01 to 3.02 | 0.98 cycles | yes |
-| Largest g5v0d10v5 gate-source voltage | at most 5.5 V | wake | extracted core | 5.28 V (slow) with the fix; 5.54 V at fast in the CI run, WAKE_FAST after the fix | WAKE_MARGIN | WAKE_MET |
+| Wake delay from PD release | at most 4 cycles | wake, after the fix | extracted core | 3.01 to 3.02 | 0.98 cycles | yes |
+| Largest g5v0d10v5 gate-source voltage | at most 5.5 V | wake, after the fix | extracted core | 5.18 V (slow), 4.83 at tt, 4.29 at fast; 5.54 V at fast in the CI run before the fix | 0.32 V | yes |
 | Switch current in power-down | at most 1 uA | pd | extracted core | 0.5 nA (fast) | 0.999 uA | yes |
-| Power-down current from VDD, fast, 70 C | at most 20 nA | pd, fast, after the fix | extracted core | PD_VDD nA | PD_VDD_MARGIN nA | yes |
-| Power-down current from the reservoir, fast, 70 C | at most 20 nA | pd, fast, after the fix | extracted core | PD_RES nA | PD_RES_MARGIN nA | yes |
+| Power-down current from VDD, fast, 70 C | at most 20 nA | pd, fast, after the fix | extracted core | 6.5 nA | 13.5 nA | yes |
+| Power-down current from the reservoir, fast, 70 C | at most 20 nA | pd, fast, after the fix | extracted core | 10.8 nA | 9.2 nA | yes |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | logic (Icarus) | RTL | 0 and 0 | 0 | yes |
 | Model against transistors, energy per episode | at most 10% | model, tt | model and extracted core | 0.95% (187.6 against 185.8 nJ) | 9.05 points | yes |
 | Flow routing violations | 0 | flow | routed sequencer | 0 | 0 | yes |
 | Flow worst slack, 5% derate | at least 0 ns | flow | routed sequencer | 0.490 ns at slow, 0.145 ns at fast | 0.145 ns | yes |
 
-Every one of the 90 mismatch samples of the thresholds bench gave both thresholds; the three-sigma figures are the mean and three standard deviations of 30 samples at each corner. The fix moved the upper threshold at tt by one bisection bracket (44 mV); the mismatch samples were not run again after it.
+The idle power after the fix splits into 62.2 nW of static draw from the reservoir, 24.3 nW from VDD, and 14.0 pJ from the reservoir and 2.96 pJ from VDD per sample (idle bench, tt). Every one of the 90 mismatch samples of the thresholds bench gave both thresholds; the three-sigma figures are the mean and three standard deviations of 30 samples at each corner. The fix moved the upper threshold at tt by one bisection bracket (44 mV); the mismatch samples were not run again after it.
 
-The rows of the project's own, one or more for each design-review finding, are in `doc/design_review.rst`. Five of them are not met and stand in `signoff/pending` with their attempts: the charge into VFL per shot (1.88 pC at slow against 1.3), the divider shifter's energy per flip (4.22 pJ at slow against 2), the rail's droop over twenty shots at slow (337 mV against 300), and two rows of the brown-out bench: after VDD falls with SAMPLE high the string charges to the reservoir through its top switch for 8.3 to 12.5 us (against 10), and the divider's native tap guards then see 7.7 to 8.1 V (against 5.5). The other brown-out rows are met at every corner: a shot that loses VDD in its middle conducts 0.68 to 1.04 us longer at a peak of 1.04 to 1.37 mA, with VFL at 3.93 V or more. So is the power-up with PD low: no charge crosses LX with the reservoir at 5.5 V and the flops set to fire, and at 10 V the first shot comes 2.51 to 2.69 cycles after the reset's release, which lies at 1.35 (slow) to 1.43 V.
+The rows of the project's own, one or more for each design-review finding, are in `doc/design_review.rst`. Six of them are not met and stand in `signoff/pending`: the charge into VFL per shot (1.88 pC at slow against 1.3), the divider shifter's energy per flip (4.22 pJ at slow against 2), the rail's droop over twenty shots at slow (337 mV against 300), and two rows of the brown-out bench: after VDD falls with SAMPLE high the string charges to the reservoir through its top switch for 8.3 to 12.5 us (against 10), and the divider's native tap guards then see 7.7 to 8.1 V (against 5.5). The sixth is the first shot after power-up at fast, below. The other brown-out rows are met at every corner: a shot that loses VDD in its middle conducts 0.68 to 1.04 us longer at a peak of 1.04 to 1.37 mA, with VFL at 3.93 V or more. So is the power-up with PD low: no charge crosses LX with the reservoir at 5.5 V and the flops set to fire, and at 10 V the first shot came 2.51 to 2.69 cycles after the reset's release, which lies at 1.35 (slow) to 1.43 V. After the fix that row read 2.54 cycles at tt, but at fast RAIL_OK never rose 1.2 V above VFL within the 400 us run, so no first shot was counted, and the row stands in `signoff/pending`.
 
 Four planted faults, each a patch that `signoff run` applies to a copy, must fail a named row. In the CI run above the three of the macro configuration were caught, and the core configuration's fault was caught in its own run after the fix.
 

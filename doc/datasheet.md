@@ -1,6 +1,6 @@
 # Escli energy-shot transfer macro
 
-Escli is a SKY130 hard macro that empties the 10 nF reservoir of a MEMS electrostatic harvester into a 100 nF buffer through an off-chip 15 mH inductor. It samples the reservoir once per 10 kHz clock. When the reservoir reads above 9 V an episode starts, and each clock period then fires one inductive shot of about 2 mA until the reservoir reads below 6 V. Between episodes the controller idles on about IDLE_ROUND nW while the harvester's charge pump lifts the reservoir again.
+Escli is a SKY130 hard macro that empties the 10 nF reservoir of a MEMS electrostatic harvester into a 100 nF buffer through an off-chip 15 mH inductor. It samples the reservoir once per 10 kHz clock. When the reservoir reads above 9 V an episode starts, and each clock period then fires one inductive shot of about 2 mA until the reservoir reads below 6 V. Between episodes the controller idles on about 260 nW while the harvester's charge pump lifts the reservoir again.
 
 The macro moves energy by multiple energy-shot transfer (Smart power management silicon integrated interfaces for capacitive vibration energy harvesters, section 3.6). A fixed on-time of about 4.2 us bounds the inductor current, so a small high-side switch, a nanoamp controller and a freewheeling junction move the reservoir's charge in about ten packets. The switch is a g5v0d10v5 PMOS with a cascode, driven from a floating rail that sits about 4.6 V below the reservoir, so no gate sees more than 5.5 V while the drains see 10 V. The freewheel path is the drain junction of a grounded-gate g5v0d10v5 NMOS.
 
@@ -9,10 +9,10 @@ The macro moves energy by multiple energy-shot transfer (Smart power management 
 - Harvester reservoir from 0 to 10 V, buffer from 1.6 to 2.6 V, no trimming.
 - Thresholds at 9 V and 6 V from one res_xhigh_po string, switched at both ends for a 2.3 us window per clock and floating at half the reservoir between samples, so it settles with the units' full sidewall capacitance, and two clocked StrongARM latches against a 0.9 V reference.
 - One shot per clock edge at most, and none below the lower threshold or in power-down.
-- Controller idle power IDLE_TT nW at 8.5 V, of which IDLE_RES nW come from the reservoir.
+- Controller idle power 256.6 nW at 8.5 V, of which 202.6 nW come from the reservoir.
 - Episode efficiency of 78.2 to 80.9% over the corners, with the controller's energy included.
 - A floating rail with one stable state, which starts by itself as the reservoir charges from 0 V.
-- Power-down leakage of PD_VDD nA from VDD and PD_RES nA from the reservoir at fast and 70 C.
+- Power-down leakage of 6.5 nA from VDD and 10.8 nA from the reservoir at fast and 70 C.
 - A shot that loses VDD ends about a microsecond later, and a power-on reset holds the macro while VDD is under about 1.4 V.
 - Power stage, both level shifters and floating rail drawn and extracted. The sequencer is synthesised SystemVerilog in sky130_fd_sc_hd cells, behind a header that is off in power-down.
 
@@ -89,13 +89,13 @@ Every transistor figure below comes from the sign-off run of one `.ci/run` in a 
 | Efficiency | controller energy included | 78.2 (slow) | 79.1 | 80.9 (fast) | % | episode | extracted core |
 | Conduction with TON_DONE stuck | slow | | | 6.09 | us | shot_stuck, slow | extracted core |
 | Peak current with TON_DONE stuck | slow | | | 2.80 | mA | shot_stuck, slow | extracted core |
-| Idle power | 8.5 V reservoir, after the fix | | IDLE_TT | | nW | idle, tt | extracted core |
-| Idle power from the reservoir | 8.5 V reservoir, after the fix | | IDLE_RES | | nW | idle, tt | extracted core |
+| Idle power | 8.5 V reservoir, after the fix | | 256.6 | | nW | idle, tt | extracted core |
+| Idle power from the reservoir | 8.5 V reservoir, after the fix | | 202.6 | | nW | idle, tt | extracted core |
 | Wake delay | PD release to first shot, reservoir at 10 V | 3.01 | 3.01 | 3.02 | cycles | wake | extracted core |
-| Largest g5v0d10v5 gate-source voltage | wake and first shots at 10 V, after the fix | | WAKE_VGS_TT | WAKE_VGS_MAX | V | wake | extracted core |
-| Largest g5v0d10v5 drain-source voltage | as above, after the fix | | WAKE_VDS_TT | 10.05 (fast) | V | wake | extracted core |
-| Power-down current from VDD | fast, 70 C, after the fix | | | PD_VDD | nA | pd, fast | extracted core |
-| Power-down current from the reservoir | fast, 70 C, 10 V, after the fix | | | PD_RES | nA | pd, fast | extracted core |
+| Largest g5v0d10v5 gate-source voltage | wake and first shots at 10 V, after the fix | | 4.83 | 5.18 (slow) | V | wake | extracted core |
+| Largest g5v0d10v5 drain-source voltage | as above, after the fix | | 10.07 | 10.07 (tt) | V | wake | extracted core |
+| Power-down current from VDD | fast, 70 C, after the fix | | | 6.5 | nA | pd, fast | extracted core |
+| Power-down current from the reservoir | fast, 70 C, 10 V, after the fix | | | 10.8 | nA | pd, fast | extracted core |
 | Rail gap, idle | 6 and 10 V | 4.01 (fast) | 4.61 | 5.09 (slow) | V | rail | extracted core |
 | Rail gap at 6 V during start-up | pump from 0 V, slow, after the fix | | | 4.97 | V | rail_startup, slow | extracted core |
 | Conduction after VDD falls in a shot | VDD and IBIAS falling in 1 us | 0.68 (slow) | 0.87 | 1.04 (fast) | us | brownout | extracted core |
@@ -104,12 +104,13 @@ Every transistor figure below comes from the sign-off run of one `.ci/run` in a 
 | Power-on reset release | slow rise of VDD | 1.35 (slow) | 1.43 | 1.43 (fast) | V | por | schematic |
 | Power-on reset draw | 1.98 V | 0.03 (slow) | 0.24 | 3.23 (fast) | nA | por | schematic |
 | First shot after power-up | reservoir at 10 V, from the reset's release | 2.51 | 2.51 | 2.69 (fast) | cycles | power_up | extracted core |
+| First shot after power-up | as above, after the fix | | 2.54 | none counted at fast | cycles | power_up, tt and fast | extracted core |
 
 ## Supply loss and power-up
 
 VDD may go away at any time, since the node has no battery. The switch's level shifter keeps its set state only while its SET pull-down carries a keeper current of about 3.3 uA from the reservoir, which costs about 120 pJ a shot and nothing at idle. When SET dies with VDD, the keeper lifts its node to the reservoir, cuts the latch's pull-up and pulls the latch back, so the shot ends about a microsecond later whatever the on-time ramps do. The divider's shifter has no keeper, because 3.3 uA through every 2.3 us window would cost about 660 nW. Its string stops drawing a DC current as the bottom switch, gated by the VDD-level SAMPLE, opens with VDD. The top switch stays on, though, so the string charges to the reservoir for up to 12.5 us and its native tap guards are left with up to 8.1 V across them, past their 5.5 V rating. Both figures stand in `signoff/pending`.
 
-A self-biased power-on reset is ORed with PD into the hold chain, the header and the bias. It holds the macro in power-down while VDD is under its release level (1.35 V at slow, 1.43 V at tt and fast) and releases as PD's fall does. With PD low, the flops started in the state that fires and VDD and IBIAS rising in 100 us, no charge crosses LX with the reservoir at 5.5 V, and with the reservoir at 10 V and the rail good the first shot comes 2.5 to 2.7 cycles after the reset's release, after a decision. In a 100 us ramp the reset's output lags VDD and releases only once VDD has reached its final level. A rail that has collapsed while VDD was away needs about 2 ms to hand over to its follower after VDD returns, which the power_up bench does not run.
+A self-biased power-on reset is ORed with PD into the hold chain, the header and the bias. It holds the macro in power-down while VDD is under its release level (1.35 V at slow, 1.43 V at tt and fast) and releases as PD's fall does. With PD low, the flops started in the state that fires and VDD and IBIAS rising in 100 us, no charge crosses LX with the reservoir at 5.5 V, and with the reservoir at 10 V and the rail good the first shot came 2.5 to 2.7 cycles after the reset's release, after a decision, in the CI run. After the divider's shifter fix the fast corner's run never saw RAIL_OK 1.2 V above VFL, so it counted no first shot, and that row stands in `signoff/pending`. In a 100 us ramp the reset's output lags VDD and releases only once VDD has reached its final level. A rail that has collapsed while VDD was away needs about 2 ms to hand over to its follower after VDD returns, which the power_up bench does not run.
 
 ## Harvesting over one second
 
@@ -191,4 +192,4 @@ The macro's own sequencer netlist comes from the project's Yosys script (`make l
 
 ## Limitations
 
-Five rows of the project's own are not met on the extracted core and stand in `signoff/pending` with their attempts: the charge into VFL per shot (1.88 pC at slow against 1.3), the divider shifter's energy per flip (4.22 pJ at slow against 2), the rail's droop over twenty shots at slow (337 mV against 300), and the divider's conduction (up to 12.5 us against 10) and tap guard stress (up to 8.1 V against 5.5) after VDD falls with SAMPLE high. The specification's rows that rest on them (idle power, efficiency and the episode's end) are met. The rail's start-up sink is shared with the boost units, so a rail that collapses during an episode recovers through the 40 nA boost alone. The reset's release level has not been checked against the lowest VDD at which the timers still work. An active zero-threshold freewheel and a cold start-up circuit are not part of this macro.
+Six rows of the project's own are not met on the extracted core and stand in `signoff/pending`: the charge into VFL per shot (1.88 pC at slow against 1.3), the divider shifter's energy per flip (4.22 pJ at slow against 2), the rail's droop over twenty shots at slow (337 mV against 300), the divider's conduction (up to 12.5 us against 10) and tap guard stress (up to 8.1 V against 5.5) after VDD falls with SAMPLE high, and the first shot after power-up at fast, which the bench did not count because RAIL_OK stayed under its 1.2 V mark. The specification's rows that rest on them (idle power, efficiency and the episode's end) are met. The rail's start-up sink is shared with the boost units, so a rail that collapses during an episode recovers through the 40 nA boost alone. The reset's release level has not been checked against the lowest VDD at which the timers still work. An active zero-threshold freewheel and a cold start-up circuit are not part of this macro.
