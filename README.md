@@ -85,7 +85,7 @@ Four planted faults, each a patch that `signoff run` applies to a copy, must fai
 | `ontime_cap_scaled` | on-time capacitor drawn 1.3 times too large | `first_shot_peak` |
 | `divider_unit_short` | the string unit between the taps drawn 106 um long instead of 136 | `threshold_lower` |
 | `fire_from_stale_armed` | FIRE takes the registered armed instead of the next state | `logic_bench`, 5 failures |
-| `layout_switch_long_finger` (core configuration) | the outer switch's finger length typed 90 um for 9 um at the same total width | `core_switch_resistance` on the RC netlist, 106.8 to 115.1 ohm; LVS matched with the patch applied in a copy by hand |
+| `layout_switch_long_finger` (core configuration) | the outer switch's finger length typed 90 um for 9 um at the same total width | `core_switch_resistance` on the RC netlist, 106.8 to 115.1 ohm; LVS matched on a copy with the patch applied, outside the fault run |
 
 The rail starts by itself. The rail_startup bench charges the reservoir from 0 V with the 220 nA pump, VDD and IBIAS present, and again with the reservoir at 10 V before VDD and IBIAS come up. At slow after the fix the gap passes 6 V of reservoir at 4.97 V and ends at 5.10 V, 0.04 nC crosses LX, and the reservoir ends at 10.04 V.
 
@@ -115,11 +115,11 @@ The CI run's `signoff run signoff/escli.toml` took 80 minutes for its rows (4805
 Two commands cover the usual work, from the project's root:
 
 ```
-make episode    # one episode at the typical corner and its plot, about 25 minutes on one core
-make check      # what CI runs: build, tests and signoff run on both configurations, about an hour on eight cores
+make episode    # one episode at the typical corner and its plot, 25 to 50 minutes on one core
+make check      # what CI runs: build, tests and signoff run on both configurations, about 90 minutes on eight cores
 ```
 
-`make episode` writes `doc/episode_tt.png` (reservoir, buffer and inductor current). `make check` builds the logic, the gm/ID tables, the time-step guide and the layout from source, runs the tests, and runs `signoff run` on every configuration in `signoff/`. Both install the Python packages they import (pytest, matplotlib and gdstk) with pip when they are missing. CI runs `.ci/run`, which checks the tools below, calls `make check` and prints its wall time and CPU time.
+`make episode` writes `doc/episode_tt.png` (reservoir, buffer and inductor current). In a fresh clone of commit e9c4eec with an empty HOME it took 48 minutes while a whole CI run shared the machine. `make check` builds the logic, the gm/ID tables, the time-step guide and the layout from source, runs the tests, and runs `signoff run` on every configuration in `signoff/`. Both install the Python packages they import (pytest, matplotlib and gdstk) with pip when they are missing. CI runs `.ci/run`, which checks the tools below, calls `make check` and prints its wall time and CPU time.
 
 The project needs `signoff`, the workplace's sign-off command, together with ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
 

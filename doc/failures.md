@@ -167,7 +167,7 @@ With KEEP at VRES and the keeper's drain at ground, it leaked 8.9 nA while SET w
 XMR through two diodes took LA only to about 7 V and pushed its current into VFL, which rose 0.9 V, and the switch stayed on (4.04 mA peak). XPK now cuts the latch PMOS's supply when K rises (brownout bench, tt).
 
 ### The divider keeps conducting, or its guards see the reservoir, after VDD falls with SAMPLE high
-With the top switch alone the string drew 450 nA at the end of the run, twice the pump (brownout bench, three corners). The bottom switch on the VDD-level SAMPLE cuts the DC path as VDD falls, but the top switch stays on, so the string charges to the reservoir through it: its current stays above 20 nA for 10.3 us and the native guards see 7.95 V drain-source 12.5 us after the loss (brownout bench, tt). Enabling the keeper in the divider's copy opened the top switch 0.82 us after the loss (the same bench run by hand at tt with KEEP at VFL), but its 3.3 uA through every 2.35 us window would add about 660 nW of idle power. Both rows stand on the pending list.
+With the top switch alone the string drew 450 nA at the end of the run, twice the pump (brownout bench, three corners). The bottom switch on the VDD-level SAMPLE cuts the DC path as VDD falls, but the top switch stays on, so the string charges to the reservoir through it: its current stays above 20 nA for 10.3 us and the native guards see 7.95 V drain-source 12.5 us after the loss (brownout bench, tt). Enabling the keeper in the divider's copy opened the top switch 0.82 us after the loss (a copy of the brownout deck at tt with KEEP at VFL), but its 3.3 uA through every 2.35 us window would add about 660 nW of idle power. Both rows stand on the pending list.
 
 ### A disabled keeper floated 1.2 V under VFL at fast
 With one shifter cell for both copies, the divider's copy had its keeper off (KEEP at VRES), so its keeper node K floated whenever SET was low. At fast and 70 C leakage held K 1.16 V under VFL from the operating point, and each sample kicked it lower, so the latch's supply switch XPK saw 5.54 V gate-source and `gate_rating` failed at fast (wake bench, fast, extracted core, CI run). The divider now has its own shifter cell without the keeper, drawn as in the previous landing (escli_sample_shifter).
