@@ -44,6 +44,11 @@ Cdecided decided 0 5f
 * overflowed the resistor model's expression, so this bench keeps the Sparse solver.
 .options sparse
 
+* The project's chgtol of 1e-15 is for the kit flops, and this bench has none. At ngspice's
+* default of 1e-14 the latches' and shifter's edges take a third fewer points, and bisections
+* to 1.4 mV at tt end in the same brackets. At 3e-14 the lower latch read a 6 V trial wrong.
+.options chgtol=1e-14
+
 * divider string floating at its level
 * Between samples both switches are open and every string node settles to one voltage, a
 * fixed share of the reservoir that the previous sample left (0.487 at 9 V in the divider
@@ -64,43 +69,74 @@ Cdecided decided 0 5f
 * comparator output latches start reading below, their power-up state
 .ic v(above_hi)=0 v(below_hi)={vdd} v(above_lo)=0 v(below_lo)={vdd}
 
+.csparam mismatch = {MC_MM_SWITCH}
+
 .control
 set num_threads=1
 save v(above_hi) v(above_lo) v(tap_hi) v(tap_lo) v(strobe) v(sample) v(vdd) v(xdiv.n10)
 
-* Each search spans its 5% band widened by half, so a threshold outside the band still
-* brackets; five trials resolve 44 mV, a midpoint error of 0.25% of 9 V at most.
-* A trial reads the latch 100 ns after its own STROBE and stops 40 ns later, so the first
+* searches
+* The nominal run spans each 5% band widened by half, so a threshold outside the band still
+* brackets; five trials resolve 44 mV upper and 38 mV lower, a midpoint error of 0.25% of
+* 9 V at most. Its first trials, at 9 V and 6 V, run on for 4 us to give the taps' final
+* values, and their shares at the strobe are the settled figures.
+* A mismatch sample searches 8.5625 to 9.2625 V and 5.7 to 6.3 V in four trials each, on the
+* same grid and at the same resolution. That spans each corner's nominal threshold by at least
+* 3% either way, against a spread of about 0.2 V at three sigma. A sample whose threshold falls
+* outside stops the run with an error. Its first trial runs on for 1 us, so that a late STROBE
+* still falls inside it.
+if mismatch = 0
+  let trials_upper = 5
+  let upper_from = 8.3
+  let upper_to = 9.7
+  let trials_lower = 5
+  let lower_from = 5.4
+  let lower_to = 6.6
+  let first_extra = 4e-6
+else
+  let trials_upper = 4
+  let upper_from = 8.5625
+  let upper_to = 9.2625
+  let trials_lower = 4
+  let lower_from = 5.7
+  let lower_to = 6.3
+  let first_extra = 1e-6
+end
+
+* A trial reads the latch 100 ns after its own STROBE and stops 10 ns later, so the first
 * trial runs to the longest window and sets the stop of the others. A trial without STROBE
 * by then stops the run with an error, because a latch that never fired still shows its
 * reset state.
-* The first trial of each search, at 9 V and at 6 V, runs on for 4 us to give the tap's final
-* value, and its share at the strobe is the settled figure.
-let trials = 5
 let share = 0.487
-let upper_level = vector(trials)
-let upper_out = vector(trials)
-let lower_level = vector(trials)
-let lower_out = vector(trials)
+let upper_level = vector(trials_upper)
+let upper_out = vector(trials_upper)
+let lower_level = vector(trials_lower)
+let lower_out = vector(trials_lower)
 let kept = vector(6)
 let stop_at = 2.85e-6
-let settle_end = stop_at + 4e-6
+let settle_end = stop_at + first_extra
+let first_end = settle_end
+let first_level = 0
+let first_strobe = 0
+let trial_end = 0
 
 * upper threshold
-let low = 8.3
-let high = 9.7
+let low = upper_from
+let high = upper_to
 let k = 0
-while k < trials
+while k < trials_upper
   let level = (low + high) / 2
   let start = level * share
   alterparam float_level = $&start
   reset
   alter vres dc = $&level
   if k = 0
-    tran 5n $&settle_end 0 20n
+    let trial_end = settle_end
+    let first_level = level
   else
-    tran 5n $&stop_at 0 20n
+    let trial_end = stop_at
   end
+  tran 5n $&trial_end 0 20n
   meas tran supply find v(vdd) at=100n
   let half = supply / 2
   set mid = "$&half"
@@ -109,7 +145,7 @@ while k < trials
   if strobe_at < 0
     let stop_run = no_strobe_in_this_trial
   end
-  if strobe_at > stop_at - 100n
+  if strobe_at > trial_end - 100n
     let stop_run = strobe_too_late_for_this_trial
   end
   let when = strobe_at + 100n
@@ -121,14 +157,17 @@ while k < trials
     let when = strobe_at - 5n
     set read = "$&when"
     meas tran tap find v(tap_hi) at=$read
-    meas tran tap_final find v(tap_hi) at=$&settle_end
     meas tran window_start when v(sample)=$mid rise=1
     meas tran float_start find v(xdiv.n10) at=100n
     let kept[0] = tap
     let kept[1] = (strobe_at - window_start) * 1e6
-    let kept[3] = tap / tap_final * 100
     let kept[5] = float_start / level
-    let stop_at = strobe_at + 140n
+    if mismatch = 0
+      meas tran tap_final find v(tap_hi) at=$&settle_end
+      let kept[3] = tap / tap_final * 100
+    end
+    let first_strobe = strobe_at
+    let stop_at = strobe_at + 110n
   end
   if out > supply / 2
     let high = level
@@ -137,22 +176,29 @@ while k < trials
   end
   let k = k + 1
 end
+if low = upper_from
+  let stop_run = upper_threshold_not_inside_the_search
+end
+if high = upper_to
+  let stop_run = upper_threshold_not_inside_the_search
+end
 
 * lower threshold
-let low = 5.4
-let high = 6.6
+let low = lower_from
+let high = lower_to
 let k = 0
-while k < trials
+while k < trials_lower
   let level = (low + high) / 2
   let start = level * share
   alterparam float_level = $&start
   reset
   alter vres dc = $&level
   if k = 0
-    tran 5n $&settle_end 0 20n
+    let trial_end = settle_end
   else
-    tran 5n $&stop_at 0 20n
+    let trial_end = stop_at
   end
+  tran 5n $&trial_end 0 20n
   meas tran supply find v(vdd) at=100n
   let half = supply / 2
   set mid = "$&half"
@@ -161,7 +207,7 @@ while k < trials
   if strobe_at < 0
     let stop_run = no_strobe_in_this_trial
   end
-  if strobe_at > stop_at - 100n
+  if strobe_at > trial_end - 100n
     let stop_run = strobe_too_late_for_this_trial
   end
   let when = strobe_at + 100n
@@ -170,11 +216,13 @@ while k < trials
   let lower_level[k] = level
   let lower_out[k] = out
   if k = 0
-    let when = strobe_at - 5n
-    set read = "$&when"
-    meas tran tap find v(tap_lo) at=$read
-    meas tran tap_final find v(tap_lo) at=$&settle_end
-    let kept[4] = tap / tap_final * 100
+    if mismatch = 0
+      let when = strobe_at - 5n
+      set read = "$&when"
+      meas tran tap find v(tap_lo) at=$read
+      meas tran tap_final find v(tap_lo) at=$&settle_end
+      let kept[4] = tap / tap_final * 100
+    end
   end
   if out > supply / 2
     let high = level
@@ -183,34 +231,47 @@ while k < trials
   end
   let k = k + 1
 end
+if low = lower_from
+  let stop_run = lower_threshold_not_inside_the_search
+end
+if high = lower_to
+  let stop_run = lower_threshold_not_inside_the_search
+end
 
 * repeatability
-* The first 9 V trial is run again; with mismatch it must see the same tap.
-let start = 9 * share
+* The first upper trial is run again as far as its STROBE; with mismatch it must see the same
+* tap. A second draw of mismatch moves the tap by millivolts, while the early stop moves it by
+* about 0.1 uV, so a sample fails above 1 uV. The stop is deleted afterwards, as it would hold
+* for every later run.
+let start = first_level * share
 alterparam float_level = $&start
 reset
-alter vres dc = 9
-tran 5n $&stop_at 0 20n
-meas tran supply find v(vdd) at=100n
-let half = supply / 2
-set mid = "$&half"
-let strobe_at = -1
-meas tran strobe_at when v(strobe)=$mid rise=1
-if strobe_at < 0
-  let stop_run = no_strobe_in_this_trial
-end
-let when = strobe_at - 5n
+alter vres dc = $&first_level
+let when = first_strobe - 2n
+set read = "$&when"
+stop when time > $read
+tran 5n $&first_end 0 20n
+delete all
+let when = first_strobe - 5n
 set read = "$&when"
 meas tran tap find v(tap_hi) at=$read
 let kept[2] = tap
+if mismatch = 1
+  if abs(kept[2] - kept[0]) > 1e-6
+    let stop_run = mismatch_drawn_again
+  end
+end
 
 setplot const
 let window_us = kept[1]
 let repeat_tap_uv = abs(kept[2] - kept[0]) * 1e6
-let tap_hi_settled_pct = kept[3]
-let tap_lo_settled_pct = kept[4]
 let float_start_share = kept[5]
-print window_us repeat_tap_uv tap_hi_settled_pct tap_lo_settled_pct float_start_share
+print window_us repeat_tap_uv float_start_share
+if mismatch = 0
+  let tap_hi_settled_pct = kept[3]
+  let tap_lo_settled_pct = kept[4]
+  print tap_hi_settled_pct tap_lo_settled_pct
+end
 print upper_level upper_out > upper_trials.txt
 print lower_level lower_out > lower_trials.txt
 .endc
