@@ -26,7 +26,7 @@ Carmed ARMED 0 1p
 .ends power_up_bench
 
 Vclk clk_src 0 pulse(0 {vdd} 20u 5n 5n 50u 100u)
-.param vres0=5.5 vstart=0.7
+.param vres0=5.5 vstart=0.9
 Vres vres_src 0 {vres0}
 Rres vres_src vres 1k
 Cres vres 0 10n
@@ -34,22 +34,35 @@ Xb vres clk_src vstart power_up_bench
 Xguide 0 step_guide
 
 * the state that fires: HOLD low, FIRE_RAW and ARMED_RAW high, at VSTART
+* VDD starts at 0.9 V, under the reset's release and high enough for a flop to hold a state.
+* From 0.7 V the kit cells' operating point failed at some corners, and ngspice's transient
+* fallback, 10 us long, started the reservoir volts low with the flops already reset.
 * At 5.5 V the rail sits collapsed, 0.8 V under the reservoir, as the pump leaves it with VDD
-* absent. At 10 V it starts good, 4.5 V under the reservoir, as a brown-out leaves it, because
-* then nothing but the reset stops the first shot, and the count runs from the reset's
-* release alone. A collapsed rail at 10 V hands over to the follower about 2 ms after VDD
+* absent. At 10 V it starts good, as a brown-out leaves it, because then nothing but the reset
+* stops the first shot, and the count runs from the reset's release alone. With no sink bias
+* the follower lifts VFL from the 4.5 V gap of the .ic to about a threshold under REF within
+* microseconds. A collapsed rail at 10 V hands over to the follower about 2 ms after VDD
 * returns (rail_startup bench, second order of power-up), far past this run.
 .param gap0=0.8
 .ic v(xb.xdut.hold)=0 v(xb.xdut.fire_raw)={vstart} v(xb.xdut.armed_raw)={vstart}
 .ic v(xb.xdut.vfl)={vres0 - gap0}
 
-* divider string discharged, as a long power-down leaves it
-.ic v(xb.xdut.tap_hi)=0 v(xb.xdut.tap_lo)=0 v(xb.xdut.xdiv.bottom)=0 v(xb.xdut.xdiv.n1)=0
-+ v(xb.xdut.xdiv.string_hi)=0 v(xb.xdut.xdiv.string_lo)=0 v(xb.xdut.xdiv.n4)=0
-+ v(xb.xdut.xdiv.n5)=0 v(xb.xdut.xdiv.n6)=0 v(xb.xdut.xdiv.n7)=0 v(xb.xdut.xdiv.n8)=0
-+ v(xb.xdut.xdiv.n9)=0 v(xb.xdut.xdiv.n10)=0 v(xb.xdut.xdiv.n11)=0 v(xb.xdut.xdiv.n12)=0
-+ v(xb.xdut.xdiv.n13)=0 v(xb.xdut.xdiv.n14)=0 v(xb.xdut.xdiv.n15)=0 v(xb.xdut.xdiv.n16)=0
-+ v(xb.xdut.xdiv.n17)=0 v(xb.xdut.xdiv.n18)=0 v(xb.xdut.xdiv.n19)=0 v(xb.xdut.xdiv.top)=0
+* both shifters' latches off, as the operating point cannot choose between their states
+.ic v(xb.xdut.xls_div.la)={vres0 - gap0} v(xb.xdut.xls_div.lb)={vres0}
+.ic v(xb.xdut.xls_switch.la)={vres0 - gap0} v(xb.xdut.xls_switch.lb)={vres0}
+
+* divider string
+* At 5.5 V it starts discharged, as a long power-down leaves it. At 10 V it floats at 0.487
+* of the reservoir, as the last sample before a brown-out leaves it (divider bench). The taps
+* are left to the operating point behind their guards.
+.param div0=0
+.ic v(xb.xdut.xdiv.bottom)={div0} v(xb.xdut.xdiv.n1)={div0} v(xb.xdut.xdiv.string_hi)={div0}
++ v(xb.xdut.xdiv.string_lo)={div0} v(xb.xdut.xdiv.n4)={div0} v(xb.xdut.xdiv.n5)={div0}
++ v(xb.xdut.xdiv.n6)={div0} v(xb.xdut.xdiv.n7)={div0} v(xb.xdut.xdiv.n8)={div0}
++ v(xb.xdut.xdiv.n9)={div0} v(xb.xdut.xdiv.n10)={div0} v(xb.xdut.xdiv.n11)={div0}
++ v(xb.xdut.xdiv.n12)={div0} v(xb.xdut.xdiv.n13)={div0} v(xb.xdut.xdiv.n14)={div0}
++ v(xb.xdut.xdiv.n15)={div0} v(xb.xdut.xdiv.n16)={div0} v(xb.xdut.xdiv.n17)={div0}
++ v(xb.xdut.xdiv.n18)={div0} v(xb.xdut.xdiv.n19)={div0} v(xb.xdut.xdiv.top)={div0}
 .ic v(xb.xdut.above_hi)=0 v(xb.xdut.below_hi)={vstart} v(xb.xdut.above_lo)=0 v(xb.xdut.below_lo)={vstart}
 
 .control
@@ -62,6 +75,10 @@ save v(xb.vdd) v(vres) v(xb.lx) i(v.xb.vil) v(xb.xdut.por) v(xb.xdut.hold) v(xb.
 alterparam vres0=5.5
 reset
 tran 100n 400u 0 1u
+* A start from ngspice's transient fallback leaves the reservoir volts low, so the run stops.
+if v(vres)[0] < 5.2
+  let stop_run = reservoir_not_at_its_level_at_the_start
+end
 let q = integ(i(v.xb.vil))
 let low_charge_nc = vecmax(abs(q)) * 1e9
 let vsup = v(xb.vdd)
@@ -75,8 +92,16 @@ print release_tran_v low_charge_nc hold_release_us
 * reservoir at 10 V: first shot counted from the release and RAIL_OK both being good
 alterparam vres0=10
 alterparam gap0=4.5
+alterparam div0=4.87
 reset
-tran 100n 400u 0 1u
+* At slow the reset's output falls to half of VDD only 60 us after VDD settles, so the run
+* lasts until the first FIRE, up to 800 us.
+stop when v(xb.xdut.fire) > 1.2
+tran 100n 800u 0 1u
+let vres_start_v = v(vres)[0]
+if vres_start_v < 9.5
+  let stop_run = reservoir_not_at_its_level_at_the_start
+end
 let vsup = v(xb.vdd)
 let released = (v(xb.xdut.por) lt (vsup / 2)) * (vsup gt 1)
 let t_release = vecmin(time + 1 * (released lt 0.5))
@@ -102,6 +127,6 @@ let decided = (v(xb.xdut.strobe) gt (vsup / 2)) * (time gt t_release)
 let t_decision = vecmin(time + 1 * (decided lt 0.5))
 let q = integ(i(v.xb.vil))
 let early_charge_nc = vecmax(abs(q) * (time lt t_decision)) * 1e9
-print first_shot_cycles rail_ok_us early_charge_nc
+print first_shot_cycles rail_ok_us early_charge_nc vres_start_v
 .endc
 .end

@@ -181,6 +181,9 @@ SENSE rests near 0.4 VDD at slow, so RESET was low from 0.6 to 1.2 V. A thick-ox
 ### The brown-out bench's SAMPLE flop fell by itself
 At chgtol 1e-15 the sequencer's SAMPLE flop dropped as WIN_DONE rose, with no clock, reset or DECIDED, so no decision and no shot came. Its RESET_B stayed at 1.79 V. The same deck at chgtol 1e-16 or reltol 5e-5 fires normally, and the bench now sets chgtol 1e-16 (brownout bench, tt, with signoff's start-up file).
 
+### The power-up bench started from ngspice's transient fallback
+At 10 V and fast the operating point with VDD at 0.7 V failed, and ngspice's 10 us transient fallback started the reservoir at 7.8 V with the rail collapsed, so RAIL_OK never rose 1.2 V above VFL and no first shot was counted (power_up bench, fast). Floating the string at its sampled level fixed fast and broke tt, and setting both shifters' latches fixed the 10 V case at fast and broke the 5.5 V case at tt, because the kit cells at 0.7 V leave the operating point to chance. VDD now starts at 0.9 V with the shifters' latches set off, the operating point converges in both cases at every corner, and the deck stops if the reservoir does not start at its level. At slow the reset's output then fell to half of VDD 60 us after VDD settled, and the first shot came after the run's 400 us end, so the 10 V case now runs until the first FIRE (power_up bench, three corners: 2.61 cycles at tt, 3.00 at slow, 2.79 at fast).
+
 ### The rail's charge budget fell 0.02 pC short at slow
 The shifter's brown-out devices add latch-node capacitance, so the divider's copy put 0.369 pC a period into VFL at slow against 0.410 pC from three series sink units. Two series units return 0.495 pC and leave 0.058 pC of margin (rail_budget bench, slow).
 
@@ -202,3 +205,14 @@ The 90 um finger puts p-diff more than 15 um from the n-well's only tap strip, s
 
 ### The flow put the latch outputs a period late
 With armed and FIRE both on DECIDED's fall, ABOVE_HI and ABOVE_LO, constrained against DECIDED's rise, were captured by the first fall after it and read -99998 ns of slack. Their input delays now count from the fall before (flow bench, both corners).
+
+## Benches and their run cost
+
+### A slow mismatch sample strobed past the thresholds bench's stop
+Slow sample 6 has a 2.655 us window, and its STROBE at 2.759 us came after the first trial's 2.85 us stop less the 100 ns read, so the run stopped with an error and the slow mismatch rows were not measured (thresholds bench, slow sample 6, in a whole signoff run of fc5044f). A sample's first trial now runs 1 us longer, and its STROBE is judged against that trial's own end.
+
+### The latches read a clear trial wrong at a loose charge tolerance
+ngspice's step control allows a charge error of reltol times the larger of the charge and chgtol. At chgtol 1e-13 the first steps of the strobe carried too little of the latch's imbalance, and the upper latch read 9 V at tt as below; at 3e-14 the lower latch read 6 V as below. The thresholds bench runs at 1e-14, where fine bisections at tt end in the same 1.4 mV brackets as at 1e-15 (scratch copies of the thresholds bench at tt).
+
+### TAP_HI read 5% low with long steps
+With chgtol 1e-13 and a 100 ns maximum step the string's settling was integrated wrongly, and TAP_HI at the strobe read 0.855 V instead of 0.906 V. The bench keeps the 20 ns maximum step and the default trtol (scratch copies of the thresholds bench, 9 V at tt).
