@@ -115,7 +115,6 @@ let lower_out = vector(trials_lower)
 let kept = vector(6)
 let stop_at = 2.85e-6
 let settle_end = stop_at + first_extra
-let first_end = settle_end
 let first_level = 0
 let first_strobe = 0
 let trial_end = 0
@@ -239,19 +238,15 @@ if high = lower_to
 end
 
 * repeatability
-* The first upper trial is run again as far as its STROBE; with mismatch it must see the same
-* tap. A second draw of mismatch moves the tap by millivolts, while the early stop moves it by
-* about 0.1 uV, so a sample fails above 1 uV. The stop is deleted afterwards, as it would hold
-* for every later run.
+* The first upper trial is run again to the other trials' stop; with mismatch it must see the
+* same tap. Its steps up to the read are those of the first trial, so the tap repeats exactly
+* unless mismatch is drawn again, which moves it by millivolts. A stop just before STROBE
+* changed the steps and moved the tap by up to 2.6 uV (fast sample 9).
 let start = first_level * share
 alterparam float_level = $&start
 reset
 alter vres dc = $&first_level
-let when = first_strobe - 2n
-set read = "$&when"
-stop when time > $read
-tran 5n $&first_end 0 20n
-delete all
+tran 5n $&stop_at 0 20n
 let when = first_strobe - 5n
 set read = "$&when"
 meas tran tap find v(tap_hi) at=$read
