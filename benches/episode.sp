@@ -2,7 +2,7 @@ Escli episode from the upper to the lower threshold
 
 .include $ROOT/cells/escli_top.spice
 .include $ROOT/benches/macro_bench.spice
-.include $ROOT/benches/step_guide.spice
+.include $ROOT/benches/episode_guide.spice
 
 * clock, and power-down released before the first edge
 Vclk clk_src 0 pulse(0 {vdd} 20u 5n 5n 50u 100u)
