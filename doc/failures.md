@@ -216,3 +216,9 @@ ngspice's step control allows a charge error of reltol times the larger of the c
 
 ### TAP_HI read 5% low with long steps
 With chgtol 1e-13 and a 100 ns maximum step the string's settling was integrated wrongly, and TAP_HI at the strobe read 0.855 V instead of 0.906 V. The bench keeps the 20 ns maximum step and the default trtol (scratch copies of the thresholds bench, 9 V at tt).
+
+### TAP_LO read inside the kickback with a coarse guide at the decision
+With 100 ns guide corners over the decision, ngspice crossed STROBE's rise in one 1.8 ns step in three of eleven periods, so the tap read at STROBE's midpoint fell inside the comparator's 0.2 V kickback and tap_lo_episode_error_pct read -11.1% against -0.36%. The episode's own guide keeps 10 ns corners from 21.9 to 23.0 us, and the figure reads -0.37% again (episode bench, tt, extracted core).
+
+### A shot was lost at xmu 0.2
+With xmu=0.2 in place of 0.45 and 100 ns guide corners, the episode at fast had no STROBE and no shot in its second sampling period. The whole-macro decks keep xmu=0.45 (scratch copy of the episode bench at fast, run to 430 us).
