@@ -3,7 +3,8 @@ Escli power-up with PD low, VDD and IBIAS rising in 100 us and the rail collapse
 .include $ROOT/cells/escli_top.spice
 .include $ROOT/benches/step_guide.spice
 
-* macro in its application circuit, VDD and IBIAS rising together from VSTART
+* macro in its application circuit, VDD and IBIAS rising together from VSTART at the slope
+* of a 100 us rise from 0 V
 * The buffer is held by a source, so the charge through LX is a named branch.
 .subckt power_up_bench VRES CLK_SRC VSTART
 Vvdd vdd_src 0 pwl(0 {vstart} {100u * (1 - vstart / vdd)} {vdd})

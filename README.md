@@ -49,49 +49,49 @@ VDD may go away at any moment, since the node has no battery. The switch's level
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the corners and three sigma, the real-number model's second of harvesting, the sequencer's flow and the plots, each figure with the run that made it. The table below holds the specification's rows. Unless a row says otherwise, the figures come from one `.ci/run` in a fresh clone on 2026-12-21 (commit e9c4eec), at the tt, slow and fast corners, with the bench named beside each row. That run ended SIGNOFF FAIL on one row, the largest gate-source voltage at fast (5.54 V), because the divider's copy of the level shifter left its disabled keeper node floating. The divider then got its own shifter cell, the drawing of the previous landing, and the rows marked "after the fix" were run again one bench at a time with `signoff sim` on that change; the whole run was not repeated. Benches that hold the power stage, the level shifters or the rail simulate those cells on their extracted netlists with wiring capacitance only, so the peak and efficiency rows see the switch without its wiring resistance, and every other block on its schematic. The divider and its reference networks carry the resistor units' sidewall capacitance as explicit capacitors in every run. The worst corner is shown. `signoff/pending` lists every row not met.
+The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the corners and three sigma, the real-number model's second of harvesting, the sequencer's flow and the plots, each figure with the run that made it. The table below holds the specification's rows. Every figure comes from one `.ci/run` in a fresh clone on 2026-12-21 (commit 9dea1b7), at the tt, slow and fast corners, with the bench named beside each row. That run ended SIGNOFF OPEN on the macro configuration, with every failing item on the pending list, and SIGNOFF PASS on the core configuration. Benches that hold the power stage, the level shifters or the rail simulate those cells on their extracted netlists with wiring capacitance only, so the peak and efficiency rows see the switch without its wiring resistance, and every other block on its schematic. The divider and its reference networks carry the resistor units' sidewall capacitance as explicit capacitors in every run, so the thresholds include it. The worst corner is shown. `signoff/pending` lists every row not met.
 
 | Row | Limit | Bench | Source | Figure | Margin | Met |
 |---|---|---|---|---|---|---|
-| Reservoir after one episode, typical | 5.4 to 6.3 V | episode, tt | extracted core | 5.86 V | 0.44 V | yes |
+| Reservoir after one episode, typical | 5.4 to 6.3 V | episode, tt | extracted core | 5.85 V | 0.45 V | yes |
 | Reservoir after one episode, every corner | 5.4 to 6.3 V | episode | extracted core | 5.73 (slow) to 5.90 V (fast) | 0.33 V | yes |
 | Shots per episode | 4 to 20 | episode | extracted core | 9 (slow) to 12 (fast), 10 at tt | 5 shots | yes |
 | Efficiency, controller energy included | at least 55% (stretch 70% at tt) | episode | extracted core | 78.2% (slow), 79.1% at tt | 23.2 points | yes |
 | Shots started by one clock edge | at most 1 | episode | extracted core | 1 | 0 | yes |
 | Shots started below 5.7 V | 0 | episode | extracted core | 0 | 0 | yes |
 | First-shot peak, 9 V into 1.6 V | 1.5 to 2.5 mA | shot | extracted core | 1.81 (fast) to 2.14 mA (slow), 2.01 at tt | 0.31 mA | yes |
-| Idle power at 8.5 V, typical | at most 300 nW (stretch 150) | idle, tt, after the fix | extracted core | 256.6 nW | 43.4 nW | yes (stretch no) |
-| Upper threshold | 8.55 to 9.45 V | thresholds | extracted core | 8.85 (slow) to 8.93 V (tt); 8.89 V at tt after the fix | 0.30 V | yes |
-| Lower threshold | 5.7 to 6.3 V | thresholds | extracted core | 5.98 to 6.02 V; 5.98 V at tt after the fix | 0.28 V | yes |
-| Thresholds at three sigma of mismatch | as above | thresholds, 30 samples at each corner | extracted core | upper 8.69 (slow) to 9.09 V (tt), lower 5.86 (slow) to 6.12 V (fast) | 0.14 V | yes |
-| Wake delay from PD release | at most 4 cycles | wake, after the fix | extracted core | 3.01 to 3.02 | 0.98 cycles | yes |
-| Largest g5v0d10v5 gate-source voltage | at most 5.5 V | wake, after the fix | extracted core | 5.18 V (slow), 4.83 at tt, 4.29 at fast; 5.54 V at fast in the CI run before the fix | 0.32 V | yes |
+| Idle power at 8.5 V, typical | at most 300 nW (stretch 150) | idle, tt | extracted core | 256.6 nW | 43.4 nW | yes (stretch no) |
+| Upper threshold | 8.55 to 9.45 V | thresholds | extracted core | 8.85 (slow) to 8.89 V (tt and fast) | 0.30 V | yes |
+| Lower threshold | 5.7 to 6.3 V | thresholds | extracted core | 5.98 (tt and slow) to 6.02 V (fast) | 0.28 V | yes |
+| Thresholds at three sigma of mismatch | as above | thresholds, 30 samples at each corner | extracted core | upper 8.68 (slow) to 9.14 V (fast), lower 5.84 to 6.16 V (both fast) | 0.13 V | yes |
+| Wake delay from PD release | at most 4 cycles | wake | extracted core | 3.01 to 3.02 | 0.98 cycles | yes |
+| Largest g5v0d10v5 gate-source voltage | at most 5.5 V | wake | extracted core | 5.18 V (slow), 4.83 at tt, 4.29 at fast | 0.32 V | yes |
 | Switch current in power-down | at most 1 uA | pd | extracted core | 0.5 nA (fast) | 0.999 uA | yes |
-| Power-down current from VDD, fast, 70 C | at most 20 nA | pd, fast, after the fix | extracted core | 6.5 nA | 13.5 nA | yes |
-| Power-down current from the reservoir, fast, 70 C | at most 20 nA | pd, fast, after the fix | extracted core | 10.8 nA | 9.2 nA | yes |
+| Power-down current from VDD, fast, 70 C | at most 20 nA | pd, fast | extracted core | 6.5 nA | 13.5 nA | yes |
+| Power-down current from the reservoir, fast, 70 C | at most 20 nA | pd, fast | extracted core | 10.8 nA | 9.2 nA | yes |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | logic (Icarus) | RTL | 0 and 0 | 0 | yes |
-| Model against transistors, energy per episode | at most 10% | model, tt | model and extracted core | 0.95% (187.6 against 185.8 nJ) | 9.05 points | yes |
+| Model against transistors, energy per episode | at most 10% | model, tt | model and extracted core | 0.94% (187.6 against 185.9 nJ) | 9.06 points | yes |
 | Flow routing violations | 0 | flow | routed sequencer | 0 | 0 | yes |
 | Flow worst slack, 5% derate | at least 0 ns | flow | routed sequencer | 0.490 ns at slow, 0.145 ns at fast | 0.145 ns | yes |
 
-The idle power after the fix splits into 62.2 nW of static draw from the reservoir, 24.3 nW from VDD, and 14.0 pJ from the reservoir and 2.96 pJ from VDD per sample (idle bench, tt). Every one of the 90 mismatch samples of the thresholds bench gave both thresholds; the three-sigma figures are the mean and three standard deviations of 30 samples at each corner. The fix moved the upper threshold at tt by one bisection bracket (44 mV); the mismatch samples were not run again after it.
+The idle power splits into 62.2 nW of static draw from the reservoir, 24.3 nW from VDD, and 14.0 pJ from the reservoir and 2.96 pJ from VDD per sample (idle bench, tt). Every one of the 90 mismatch samples of the thresholds bench gave both thresholds; the three-sigma figures are the mean and three standard deviations of 30 samples at each corner. A mismatch sample searches 8.5625 to 9.2625 V and 5.7 to 6.3 V in four trials each, on the nominal run's grid and at its resolution (43.75 mV upper, 37.5 mV lower), and stops with an error if a threshold falls outside; the nominal runs keep the wider five-trial searches. TAP_HI and TAP_LO are 100.10 to 100.55% of their final value at the strobe (thresholds bench, three corners).
 
-The rows of the project's own, one or more for each design-review finding, are in `doc/design_review.rst`. Six of them are not met and stand in `signoff/pending`: the charge into VFL per shot (1.88 pC at slow against 1.3), the divider shifter's energy per flip (4.22 pJ at slow against 2), the rail's droop over twenty shots at slow (337 mV against 300), and two rows of the brown-out bench: after VDD falls with SAMPLE high the string charges to the reservoir through its top switch for 8.3 to 12.5 us (against 10), and the divider's native tap guards then see 7.7 to 8.1 V (against 5.5). The sixth is the first shot after power-up at fast, below. The other brown-out rows are met at every corner: a shot that loses VDD in its middle conducts 0.68 to 1.04 us longer at a peak of 1.04 to 1.37 mA, with VFL at 3.93 V or more. So is the power-up with PD low: no charge crosses LX with the reservoir at 5.5 V and the flops set to fire, and at 10 V the first shot came 2.51 to 2.69 cycles after the reset's release, which lies at 1.35 (slow) to 1.43 V. After the fix that row read 2.54 cycles at tt, but at fast RAIL_OK never rose 1.2 V above VFL within the 400 us run, so no first shot was counted, and the row stands in `signoff/pending`.
+The rows of the project's own, one or more for each design-review finding, are in `doc/design_review.rst`. Five of them are not met and stand in `signoff/pending`: the charge into VFL per shot (1.88 pC at slow against 1.3), the divider shifter's energy per flip (4.22 pJ at slow against 2), the rail's droop over twenty shots at slow (337 mV against 300), and two rows of the brown-out bench: after VDD falls with SAMPLE high the string charges to the reservoir through its top switch for 8.7 to 12.5 us (against 10), and the divider's native tap guards then see 7.7 to 8.1 V (against 5.5). The other brown-out rows are met at every corner: a shot that loses VDD in its middle conducts 0.66 to 1.04 us longer at a peak of 1.10 to 1.37 mA, with VFL at 3.87 V or more. So is the power-up with PD low. VDD starts at 0.9 V with the flops set to fire and rises at the slope of a 100 us ramp from 0 V. No charge crosses LX with the reservoir at 5.5 V (0.3 pC at most), and at 10 V the first shot comes 2.61 (tt) to 3.00 cycles (slow) after the reset's release, which lies at 1.35 (slow) to 1.43 V. At slow the reset's output falls to half of VDD about 60 us after VDD has settled.
 
-Four planted faults, each a patch that `signoff run` applies to a copy, must fail a named row. In the CI run above the three of the macro configuration were caught, and the core configuration's fault was caught in its own run after the fix.
+Four planted faults, each a patch that `signoff run` applies to a copy, must fail a named row. The CI run above caught all four.
 
 | Fault | Slip | Row that catches it |
 |---|---|---|
-| `ontime_cap_scaled` | on-time capacitor drawn 1.3 times too large | `first_shot_peak` |
-| `divider_unit_short` | the string unit between the taps drawn 106 um long instead of 136 | `threshold_lower` |
+| `ontime_cap_scaled` | on-time capacitor drawn 1.3 times too large | `first_shot_peak`, 2.59 mA at tt and 2.41 mA at fast; the faulted shot bench at slow printed no figure, because its FIRE measure found no edge |
+| `divider_unit_short` | the string unit between the taps drawn 106 um long instead of 136 | `threshold_lower`, 6.39 to 6.43 V |
 | `fire_from_stale_armed` | FIRE takes the registered armed instead of the next state | `logic_bench`, 5 failures |
 | `layout_switch_long_finger` (core configuration) | the outer switch's finger length typed 90 um for 9 um at the same total width | `core_switch_resistance` on the RC netlist, 106.8 to 115.1 ohm; LVS matched on a copy with the patch applied, outside the fault run |
 
-The rail starts by itself. The rail_startup bench charges the reservoir from 0 V with the 220 nA pump, VDD and IBIAS present, and again with the reservoir at 10 V before VDD and IBIAS come up. At slow after the fix the gap passes 6 V of reservoir at 4.97 V and ends at 5.10 V, 0.04 nC crosses LX, and the reservoir ends at 10.04 V.
+The rail starts by itself. The rail_startup bench charges the reservoir from 0 V with the 220 nA pump, VDD and IBIAS present, and again with the reservoir at 10 V before VDD and IBIAS come up. At slow the gap passes 6 V of reservoir at 4.97 V and ends at 5.10 V, 0.04 nC crosses LX, and the reservoir ends at 10.04 V.
 
 ### Drawn core
 
-`tools/layout_core.py` draws the power stage, the two level shifters and the rail with gdstk from the kit's layers, and `make layout` writes `build/gds/` and the plots below. `signoff run signoff/escli_core.toml` checks them alone: no DRC error in Magic or the kit's KLayout deck, an LVS match for each cell, and one row on each cell's extracted netlist at every corner. The power stage is extracted with wiring resistance there, since its row is a resistance. Run after the fix, it ended SIGNOFF PASS, with its planted fault caught. Each switch and cascode strip has three contact columns, metal straps run over the fingers, and the switch's and cascode's wells sit side by side with a short, wide MID. The hold capacitor and XCref have VRES on their bottom plates, and the freewheel's collector ring is tied to VSS by 959 vias along 307.8 of its 313.2 um.
+`tools/layout_core.py` draws the power stage, the two level shifters and the rail with gdstk from the kit's layers, and `make layout` writes `build/gds/` and the plots below. `signoff run signoff/escli_core.toml` checks them alone: no DRC error in Magic or the kit's KLayout deck, an LVS match for each cell, and one row on each cell's extracted netlist at every corner. The power stage is extracted with wiring resistance there, since its row is a resistance. In the CI run it ended SIGNOFF PASS, with its planted fault caught. Each switch and cascode strip has three contact columns, metal straps run over the fingers, and the switch's and cascode's wells sit side by side with a short, wide MID. The hold capacitor and XCref have VRES on their bottom plates, and the freewheel's collector ring is tied to VSS by 959 vias along 307.8 of its 313.2 um.
 
 | Cell | Size | Row on the cell alone | Figure (extracted) |
 |---|---|---|---|
@@ -104,22 +104,36 @@ The rail starts by itself. The rail_startup bench charges the reservoir from 0 V
 
 ![Typical episode](doc/episode_tt.png)
 
-The episode plot is the episode bench at tt of `make episode` in a fresh clone of commit e9c4eec, with the drawn cells extracted, drawn by `escli.plot`.
+The episode plot is the episode bench at tt of `make episode` in a fresh clone of commit 9dea1b7, with the drawn cells extracted, drawn by `escli.plot`.
 
 ### Run time
 
-The CI run's `signoff run signoff/escli.toml` took 80 minutes for its rows (4805 s) and 3.4 minutes for its faults on eight cores, about twice the previous landing, and `make check` stopped there at the failing row, so it printed no CPU time. Summed over its runs the benches took about 545 minutes of wall time under a full load: the 93 thresholds runs 225, the three episodes 171, wake 42, power_up 26, the rail bench 21 and every other bench under 15, plus the model bench's transistor episode. Bringing the run under 120 CPU-min is still open, and `bench_cpu_budgets` in `signoff/pending` keeps the figures.
+The CI run's `make check` took 34 minutes of wall time (2036 s) and 210.9 CPU-min (209.4 user, 1.5 system) on eight cores, which `.ci/run` prints. Its `signoff run signoff/escli.toml` took 1857 s for its rows and 91 s for its faults, and the core configuration under a minute. Summed over their runs the benches took about 207 minutes of wall time:
+
+| Bench | Runs | Wall time, minutes |
+|---|---|---|
+| thresholds | 93 | 58.7 |
+| episode | 3 | 49.7 |
+| wake | 3 | 16.1 |
+| rail | 3 | 14.6 |
+| model (with its transistor episode) | 1 | 14.6 |
+| power_up | 3 | 14.0 |
+| timers | 33 | 8.8 |
+| brownout | 3 | 6.7 |
+| every other bench | | 24.6 |
+
+A mismatch sample of the thresholds bench costs about 58 CPU-s and a nominal run 72, since its time goes into the latches' and shifter's edges rather than into the step cap. The episode has its own time-step guide, which took about 30% of its points out at every corner with every figure within its resolution, and still costs 14 to 18 CPU-min a corner. The budgets of 120 CPU-min for the whole run and of each bench are not met yet, and `bench_cpu_budgets` in `signoff/pending` keeps the figures.
 
 ## Set-up
 
 Two commands cover the usual work, from the project's root:
 
 ```
-make episode    # one episode at the typical corner and its plot, 25 to 50 minutes on one core
-make check      # what CI runs: build, tests and signoff run on both configurations, about 90 minutes on eight cores
+make episode    # one episode at the typical corner and its plot, about half an hour on one core
+make check      # what CI runs: build, tests and signoff run on both configurations, about 35 minutes on eight cores
 ```
 
-`make episode` writes `doc/episode_tt.png` (reservoir, buffer and inductor current). In a fresh clone of commit e9c4eec with an empty HOME it took 48 minutes while a whole CI run shared the machine. `make check` builds the logic, the gm/ID tables, the time-step guide and the layout from source, runs the tests, and runs `signoff run` on every configuration in `signoff/`. Both install the Python packages they import (pytest, matplotlib and gdstk) with pip when they are missing. CI runs `.ci/run`, which checks the tools below, calls `make check` and prints its wall time and CPU time.
+`make episode` writes `doc/episode_tt.png` (reservoir, buffer and inductor current). In a fresh clone of commit 9dea1b7 with an empty HOME it took 33 minutes while a whole CI run shared the machine. `make check` builds the logic, the gm/ID tables, the time-step guides and the layout from source, runs the tests, and runs `signoff run` on every configuration in `signoff/`. Both install the Python packages they import (pytest, matplotlib and gdstk) with pip when they are missing. CI runs `.ci/run`, which checks the tools below, calls `make check` and prints its wall time and CPU time.
 
 The project needs `signoff`, the workplace's sign-off command, together with ngspice, Yosys (with read_slang), Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
 
@@ -151,7 +165,7 @@ While designing, run one bench at one corner: `signoff sim signoff/escli.toml BE
 
 ## Simulation notes
 
-Every transient runs at reltol 1e-4 and chgtol 1e-15 with the sparse solver KLU and the trapezoidal rule damped by xmu=0.45 (the power stage and rail block benches integrate by gear), and the whole-macro benches include `benches/step_guide.spice` (from `tools/step_guide.py`), which bounds the time step to 10 ns in the windows where the macro acts, the whole shot among them. At the default charge tolerance the kit's flip-flops jumped to their other state within one step, undamped steps rang on their internal nodes until the wake bench stalled at slow, and without the guide a long step inside the on-time dropped FIRE early; `doc/failures.md` has the details. No bench sets VFL by `.ic`: each whole-macro bench prints the rail gap that its operating point found. The comparator output latches start reading below, their power-up state.
+Every transient runs at reltol 1e-4 and chgtol 1e-15 with the sparse solver KLU and the trapezoidal rule damped by xmu=0.45 (the power stage and rail block benches integrate by gear). The whole-macro benches include `benches/step_guide.spice`, which bounds the time step to 10 ns in the windows where the macro acts, the whole shot among them. The episode bench has its own guide, `benches/episode_guide.spice`, with 10 ns corners over the decision, 20 ns at the on-time's end and 100 ns through the on-time and at the clock edges. Both are written by `tools/step_guide.py`. At the default charge tolerance the kit's flip-flops jumped to their other state within one step, undamped steps rang on their internal nodes until the wake bench stalled at slow, and without a guide a long step inside the on-time dropped FIRE early; `doc/failures.md` has the details. Two benches set their own tolerance: the brown-out bench runs at chgtol 1e-16, where the SAMPLE flop holds, and the thresholds bench, which holds no flip-flop, at 1e-14 with the Sparse solver, because KLU overflowed a divider node in some mismatch samples. Only the power_up bench sets VFL by `.ic`, for its collapsed and its good rail, and it stops if its reservoir does not start at its level; every other whole-macro bench prints the rail gap that its operating point found. The comparator output latches start reading below, their power-up state.
 
 ## Open items
 

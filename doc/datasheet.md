@@ -65,52 +65,50 @@ After PD falls, the always-on hold keeps every enable low and the sequencer in r
 
 ## Electrical characteristics
 
-Every transistor figure below comes from the sign-off run of one `.ci/run` in a fresh clone on 2026-12-21 (commit e9c4eec), at the tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C) corners, unless it says "after the fix". That run failed one row, the largest gate-source voltage at fast, on the divider's copy of the level shifter, whose disabled brown-out keeper left a node floating. The divider then got its own shifter cell, the drawing of the previous landing, and the rows marked "after the fix" were run again one bench and one or two corners at a time with `signoff sim`. Benches that hold the power stage, the level shifters or the rail simulate those cells on their extracted netlists (wiring capacitance only), so every whole-macro figure is marked "extracted core". The divider and its reference networks carry the resistor units' sidewall capacitance in every run. Three sigma is the mean and three standard deviations of 30 mismatch samples at each corner.
+Every transistor figure below comes from the sign-off run of one `.ci/run` in a fresh clone on 2026-12-21 (commit 9dea1b7), at the tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C) corners. That run ended SIGNOFF OPEN, with every failing item on the pending list. Benches that hold the power stage, the level shifters or the rail simulate those cells on their extracted netlists (wiring capacitance only), so every whole-macro figure is marked "extracted core". The divider and its reference networks carry the resistor units' sidewall capacitance in every run. Three sigma is the mean and three standard deviations of 30 mismatch samples at each corner.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Run | Source |
 |---|---|---|---|---|---|---|---|
-| Upper threshold | corners | 8.85 | 8.93 | 8.93 | V | thresholds | extracted core |
-| Upper threshold | tt, after the fix | | 8.89 | | V | thresholds, tt | extracted core |
-| Upper threshold | three sigma, every corner | 8.69 | 8.92 (mean) | 9.09 | V | thresholds, 90 samples | extracted core |
+| Upper threshold | corners | 8.85 | 8.89 | 8.89 | V | thresholds | extracted core |
+| Upper threshold | three sigma, every corner | 8.68 | 8.94 (mean) | 9.14 | V | thresholds, 90 samples | extracted core |
 | Lower threshold | corners | 5.98 | 5.98 | 6.02 | V | thresholds | extracted core |
-| Lower threshold | three sigma, every corner | 5.86 | 5.99 (mean) | 6.12 | V | thresholds, 90 samples | extracted core |
-| TAP_HI settled at the strobe | corners | 100.09 | 100.10 | 100.41 | % | thresholds | extracted core |
-| TAP_LO error at the strobes of an episode | worst strobe, signed | -3.17 (fast) | -0.37 | 2.36 (slow) | % | episode | extracted core |
+| Lower threshold | three sigma, every corner | 5.84 | 6.00 (mean) | 6.16 | V | thresholds, 90 samples | extracted core |
+| TAP_HI settled at the strobe | corners | 100.10 | 100.11 | 100.42 | % | thresholds | extracted core |
+| TAP_LO error at the strobes of an episode | worst strobe, signed | -3.16 (fast) | -0.37 | 2.40 (slow) | % | episode | extracted core |
 | Sample window | corners | 2.15 | 2.34 | 2.47 | us | timers | schematic |
 | Sample window | three sigma, tt | 2.17 | | 2.50 | us | timers, 30 samples | schematic |
 | On-time | three sigma, tt | 4.02 | 4.26 | 4.51 | us | timers, 30 samples | schematic |
 | Maximum on-time | corners | 5.27 | 5.75 | 6.15 | us | timers | schematic |
 | First-shot peak current | 9 V into 1.6 V | 1.81 (fast) | 2.01 | 2.14 (slow) | mA | shot | extracted core |
 | Switch and cascode resistance | at peak current | 71.4 (slow) | 78.0 | 90.9 (fast) | ohm | power_stage | extracted core, capacitance only |
-| Switch and cascode resistance | at 2 mA, cell alone | 87.7 (slow) | 90.4 | 95.9 (fast) | ohm | core_power_stage, after the fix | extracted with RC |
+| Switch and cascode resistance | at 2 mA, cell alone | 87.7 (slow) | 90.4 | 95.9 (fast) | ohm | core_power_stage | extracted with RC |
 | Freewheel drop | 2 mA | 0.56 (fast) | 0.64 | 0.69 (slow) | V | power_stage | extracted core |
 | Shots per episode | 9 V to 6 V, buffer from 1.6 V | 9 (slow) | 10 | 12 (fast) | | episode | extracted core |
-| Reservoir after an episode | | 5.73 (slow) | 5.86 | 5.90 (fast) | V | episode | extracted core |
-| Efficiency | controller energy included | 78.2 (slow) | 79.1 | 80.9 (fast) | % | episode | extracted core |
+| Reservoir after an episode | | 5.73 (slow) | 5.85 | 5.90 (fast) | V | episode | extracted core |
+| Efficiency | controller energy included | 78.2 (slow) | 79.1 | 80.8 (fast) | % | episode | extracted core |
 | Conduction with TON_DONE stuck | slow | | | 6.09 | us | shot_stuck, slow | extracted core |
 | Peak current with TON_DONE stuck | slow | | | 2.80 | mA | shot_stuck, slow | extracted core |
-| Idle power | 8.5 V reservoir, after the fix | | 256.6 | | nW | idle, tt | extracted core |
-| Idle power from the reservoir | 8.5 V reservoir, after the fix | | 202.6 | | nW | idle, tt | extracted core |
+| Idle power | 8.5 V reservoir | | 256.6 | | nW | idle, tt | extracted core |
+| Idle power from the reservoir | 8.5 V reservoir | | 202.6 | | nW | idle, tt | extracted core |
 | Wake delay | PD release to first shot, reservoir at 10 V | 3.01 | 3.01 | 3.02 | cycles | wake | extracted core |
-| Largest g5v0d10v5 gate-source voltage | wake and first shots at 10 V, after the fix | | 4.83 | 5.18 (slow) | V | wake | extracted core |
-| Largest g5v0d10v5 drain-source voltage | as above, after the fix | | 10.07 | 10.07 (tt) | V | wake | extracted core |
-| Power-down current from VDD | fast, 70 C, after the fix | | | 6.5 | nA | pd, fast | extracted core |
-| Power-down current from the reservoir | fast, 70 C, 10 V, after the fix | | | 10.8 | nA | pd, fast | extracted core |
+| Largest g5v0d10v5 gate-source voltage | wake and first shots at 10 V | | 4.83 | 5.18 (slow) | V | wake | extracted core |
+| Largest g5v0d10v5 drain-source voltage | as above | | 10.07 | 10.07 (tt) | V | wake | extracted core |
+| Power-down current from VDD | fast, 70 C | | | 6.5 | nA | pd, fast | extracted core |
+| Power-down current from the reservoir | fast, 70 C, 10 V | | | 10.8 | nA | pd, fast | extracted core |
 | Rail gap, idle | 6 and 10 V | 4.01 (fast) | 4.61 | 5.09 (slow) | V | rail | extracted core |
-| Rail gap at 6 V during start-up | pump from 0 V, slow, after the fix | | | 4.97 | V | rail_startup, slow | extracted core |
-| Conduction after VDD falls in a shot | VDD and IBIAS falling in 1 us | 0.68 (slow) | 0.87 | 1.04 (fast) | us | brownout | extracted core |
-| Peak current after VDD falls in a shot | as above | 1.04 (slow) | 1.20 | 1.37 (fast) | mA | brownout | extracted core |
-| Divider current above 20 nA after VDD falls with SAMPLE high | as above | 8.3 (fast) | 10.3 | 12.5 (slow) | us | brownout | extracted core |
+| Rail gap at 6 V during start-up | pump from 0 V, slow | | | 4.97 | V | rail_startup, slow | extracted core |
+| Conduction after VDD falls in a shot | VDD and IBIAS falling in 1 us | 0.66 (slow) | 0.87 | 1.04 (fast) | us | brownout | extracted core |
+| Peak current after VDD falls in a shot | as above | 1.10 (slow) | 1.20 | 1.37 (fast) | mA | brownout | extracted core |
+| Divider current above 20 nA after VDD falls with SAMPLE high | as above | 8.7 (fast) | 10.3 | 12.5 (slow) | us | brownout | extracted core |
 | Power-on reset release | slow rise of VDD | 1.35 (slow) | 1.43 | 1.43 (fast) | V | por | schematic |
 | Power-on reset draw | 1.98 V | 0.03 (slow) | 0.24 | 3.23 (fast) | nA | por | schematic |
-| First shot after power-up | reservoir at 10 V, from the reset's release | 2.51 | 2.51 | 2.69 (fast) | cycles | power_up | extracted core |
-| First shot after power-up | as above, after the fix | | 2.54 | none counted at fast | cycles | power_up, tt and fast | extracted core |
+| First shot after power-up | reservoir at 10 V, from the reset's release | 2.61 (tt) | 2.61 | 3.00 (slow) | cycles | power_up | extracted core |
 
 ## Supply loss and power-up
 
 VDD may go away at any time, since the node has no battery. The switch's level shifter keeps its set state only while its SET pull-down carries a keeper current of about 3.3 uA from the reservoir, which costs about 120 pJ a shot and nothing at idle. When SET dies with VDD, the keeper lifts its node to the reservoir, cuts the latch's pull-up and pulls the latch back, so the shot ends about a microsecond later whatever the on-time ramps do. The divider's shifter has no keeper, because 3.3 uA through every 2.3 us window would cost about 660 nW. Its string stops drawing a DC current as the bottom switch, gated by the VDD-level SAMPLE, opens with VDD. The top switch stays on, though, so the string charges to the reservoir for up to 12.5 us and its native tap guards are left with up to 8.1 V across them, past their 5.5 V rating. Both figures stand in `signoff/pending`.
 
-A self-biased power-on reset is ORed with PD into the hold chain, the header and the bias. It holds the macro in power-down while VDD is under its release level (1.35 V at slow, 1.43 V at tt and fast) and releases as PD's fall does. With PD low, the flops started in the state that fires and VDD and IBIAS rising in 100 us, no charge crosses LX with the reservoir at 5.5 V, and with the reservoir at 10 V and the rail good the first shot came 2.5 to 2.7 cycles after the reset's release, after a decision, in the CI run. After the divider's shifter fix the fast corner's run never saw RAIL_OK 1.2 V above VFL, so it counted no first shot, and that row stands in `signoff/pending`. In a 100 us ramp the reset's output lags VDD and releases only once VDD has reached its final level. A rail that has collapsed while VDD was away needs about 2 ms to hand over to its follower after VDD returns, which the power_up bench does not run.
+A self-biased power-on reset is ORed with PD into the hold chain, the header and the bias. It holds the macro in power-down while VDD is under its release level (1.35 V at slow, 1.43 V at tt and fast) and releases as PD's fall does. The power_up bench starts VDD at 0.9 V with PD low and the flops set to fire, and raises VDD and IBIAS at the slope of a 100 us ramp from 0 V. With the reservoir at 5.5 V and the rail collapsed no charge crosses LX (0.3 pC at most), and with the reservoir at 10 V and the rail good the first shot comes 2.61 (tt) to 3.00 cycles (slow) after the reset's release, after a decision. In such a ramp the reset's output lags VDD and releases only once VDD has reached its final level, at slow about 60 us after it. A rail that has collapsed while VDD was away needs about 2 ms to hand over to its follower after VDD returns, which the power_up bench does not run.
 
 ## Harvesting over one second
 
@@ -120,15 +118,15 @@ The model takes no number from an earlier run. The model bench (`python3 -m escl
 
 | Model parameter | Block run | tt |
 |---|---|---|
-| Upper and lower threshold | thresholds | 8.934 and 5.981 V |
+| Upper and lower threshold | thresholds | 8.891 and 5.981 V |
 | Window, on-time, maximum on-time | timers | 2.339, 4.261 and 5.749 us |
 | Switch and cascode resistance | power_stage | 78.0 ohm |
 | Freewheel drop at 2 mA | power_stage | 0.636 V |
 | Gate charge into VFL per shot | power_stage | 1.72 pC |
-| Static draw from the reservoir and VDD | idle | 7.33 nA and 24.3 nW |
-| Energy per sample from the reservoir and VDD | idle, at 8.5 V | 14.4 and 3.02 pJ |
+| Static draw from the reservoir and VDD | idle | 7.32 nA and 24.3 nW |
+| Energy per sample from the reservoir and VDD | idle, at 8.5 V | 14.0 and 2.96 pJ |
 
-The same bench then runs one transistor episode at tt (the episode deck) and the model's copy of it, which starts the reservoir at 8.95 V with 2.2 uA of pump until ARMED rises and the buffer at 1.6 V with no load. The model delivers 187.6 nJ to the buffer in 11 shots, the transistors 185.8 nJ in 10 shots, an error of 0.95% against the specification's 10%.
+The same bench then runs one transistor episode at tt (the episode deck) and the model's copy of it, which starts the reservoir at 8.95 V with 2.2 uA of pump until ARMED rises and the buffer at 1.6 V with no load. The model delivers 187.6 nJ to the buffer in 11 shots, the transistors 185.9 nJ in 10 shots, an error of 0.94% against the specification's 10%.
 
 Over one second the model starts just after an episode (reservoir at the lower threshold, buffer at 1.6 V) with the 220 nA pump, and the buffer's load draws 1 uA down to 1.6 V and is shunted above 2.6 V.
 
@@ -136,13 +134,13 @@ Over one second the model starts just after an episode (reservoir at the lower t
 |---|---|
 | Episodes | 6 |
 | Shots | 61 |
-| Energy from the pump | 1.614 uJ |
-| Energy delivered to the buffer | 1.111 uJ |
-| Energy per episode into the buffer | 185.2 nJ |
-| Controller energy, reservoir and VDD | 218.1 nJ |
-| Controller energy from VDD | 54.5 nJ |
+| Energy from the pump | 1.607 uJ |
+| Energy delivered to the buffer | 1.100 uJ |
+| Energy per episode into the buffer | 183.2 nJ |
+| Controller energy, reservoir and VDD | 213.3 nJ |
+| Controller energy from VDD | 54.0 nJ |
 
-A charge from 6 to 9 V takes about 160 ms instead of the pump's 136 ms, because the controller draws about 24 nA from the reservoir at 8.5 V, most of it the divider's sample. The buffer receives 69% of the pump's energy over the second, and the controller takes 14%. These figures are from the CI run, before the divider's shifter fix.
+A charge from 6 to 9 V takes about 160 ms instead of the pump's 136 ms, because the controller draws about 24 nA from the reservoir at 8.5 V, most of it the divider's sample. The buffer receives 68% of the pump's energy over the second, and the controller takes 13%. These figures are from the CI run above.
 
 ![One second from the model](model_second.png)
 
@@ -192,4 +190,4 @@ The macro's own sequencer netlist comes from the project's Yosys script (`make l
 
 ## Limitations
 
-Six rows of the project's own are not met on the extracted core and stand in `signoff/pending`: the charge into VFL per shot (1.88 pC at slow against 1.3), the divider shifter's energy per flip (4.22 pJ at slow against 2), the rail's droop over twenty shots at slow (337 mV against 300), the divider's conduction (up to 12.5 us against 10) and tap guard stress (up to 8.1 V against 5.5) after VDD falls with SAMPLE high, and the first shot after power-up at fast, which the bench did not count because RAIL_OK stayed under its 1.2 V mark. The specification's rows that rest on them (idle power, efficiency and the episode's end) are met. The rail's start-up sink is shared with the boost units, so a rail that collapses during an episode recovers through the 40 nA boost alone. The reset's release level has not been checked against the lowest VDD at which the timers still work. An active zero-threshold freewheel and a cold start-up circuit are not part of this macro.
+Five rows of the project's own are not met on the extracted core and stand in `signoff/pending`: the charge into VFL per shot (1.88 pC at slow against 1.3), the divider shifter's energy per flip (4.22 pJ at slow against 2), the rail's droop over twenty shots at slow (337 mV against 300), and the divider's conduction (up to 12.5 us against 10) and tap guard stress (up to 8.1 V against 5.5) after VDD falls with SAMPLE high. The specification's rows that rest on them (idle power, efficiency and the episode's end) are met. The rail's start-up sink is shared with the boost units, so a rail that collapses during an episode recovers through the 40 nA boost alone. The reset's release level has not been checked against the lowest VDD at which the timers still work. An active zero-threshold freewheel and a cold start-up circuit are not part of this macro.
