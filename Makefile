@@ -6,7 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
 .PHONY: all check test signoff episode model crossings clean
 
-all: logic gmid benches/step_guide.spice benches/episode_guide.spice
+GUIDES := benches/step_guide.spice benches/episode_guide.spice
+
+all: logic gmid $(GUIDES)
 
 include mk/python.mk
 include mk/gmid.mk
@@ -24,7 +26,7 @@ test: python-packages
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/ runs whole; only SIGNOFF PASS is signed off.
-signoff: logic layout benches/step_guide.spice benches/episode_guide.spice
+signoff: logic layout $(GUIDES)
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -33,12 +35,12 @@ signoff: logic layout benches/step_guide.spice benches/episode_guide.spice
 check: python-packages logic gmid test signoff
 
 # A typical episode and its plot of the reservoir, buffer and inductor current
-episode: python-packages logic layout benches/step_guide.spice benches/episode_guide.spice
+episode: python-packages logic layout $(GUIDES)
 	signoff sim signoff/escli.toml episode --corner tt
 	$(PYTHON) -m escli.plot build/signoff/escli.sim.episode/spec/episode/tt/episode.dat doc/episode_tt.png
 
 # The model bench at tt (block runs, one second of harvesting, one transistor episode) and its plot
-model: python-packages logic layout benches/step_guide.spice benches/episode_guide.spice
+model: python-packages logic layout $(GUIDES)
 	signoff sim signoff/escli.toml model --corner tt --samples 0
 	$(PYTHON) -m escli.datasheet model-second build/signoff/escli.sim.model doc/model_second.png
 
