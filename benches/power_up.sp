@@ -41,9 +41,11 @@ Xguide 0 step_guide
 * At 5.5 V the rail sits collapsed, 0.8 V under the reservoir, as the pump leaves it with VDD
 * absent. At 10 V it starts good, as a brown-out leaves it, because then nothing but the reset
 * stops the first shot, and the count runs from the reset's release alone. With no sink bias
-* the follower lifts VFL from the 4.5 V gap of the .ic to about a threshold under REF within
-* microseconds. A collapsed rail at 10 V hands over to the follower about 2 ms after VDD
-* returns (rail_startup bench, second order of power-up), far past this run.
+* the follower lifts VFL from the 4.5 V gap of the .ic where REF sits more than a threshold
+* above it, drawing about 20 uA from the reservoir at the start at fast; at slow VFL stays
+* within 50 mV of the .ic over the run. A collapsed rail at 10 V hands over to the follower
+* about 2 ms after VDD returns (rail_startup bench, second order of power-up), far past this
+* run.
 .param gap0=0.8
 .ic v(xb.xdut.hold)=0 v(xb.xdut.fire_raw)={vstart} v(xb.xdut.armed_raw)={vstart}
 .ic v(xb.xdut.vfl)={vres0 - gap0}
