@@ -15,7 +15,8 @@ and the changes that followed were reviewed again by reading. That round gave DR
 The third landing was reviewed by a CI run in a fresh clone, by reading the cells and the
 layout script, and by runs of one corner each: a brown-out deck on the power path, an RC
 extraction of the power stage, the divider on the kit's own ngspice library, and cases that
-start the macro as a real charge-up would. That round gave DR27 to DR39.
+start the macro as a real charge-up would. That round gave DR27 to DR39. Later runs at the
+crossings of the specification's ranges gave R4-1.
 
 .. list-table::
    :header-rows: 1
@@ -320,4 +321,12 @@ start the macro as a real charge-up would. That round gave DR27 to DR39.
      - serious
      - Its draw counts in the power-down rows at fast and 70 C, and its release level has a
        window at every corner.
-     - Row ``pd_leakage_vdd`` at fast; the power_up bench prints the release level.
+     - Row ``pd_leakage_vdd`` at fast; rows ``por_release``, ``por_release_mismatch``,
+       ``por_reassert_mismatch`` and the ``floor_`` rows of the timers and comparator
+       benches at every corner at 0 and 70 C.
+   * - R4-1
+     - At ff and 0 C the reset released at up to 1.80 V at three sigma, and some chips
+       never released at 1.62 V.
+     - serious
+     - A pull-up that halves VDD against a body-limited thick diode stack.
+     - Rows ``por_release_mismatch`` and ``por_release_at_min_supply``.

@@ -31,7 +31,7 @@ The rail starts by itself. While VFL sits above its reference (a gap under about
 
 The divider string is switched at both ends, at the top by a PMOS from its level shifter and at the bottom by a 10 V NMOS on the VDD-level SAMPLE. Between samples it floats at about half the reservoir, so a sample starts from a state that excites no slowest mode and TAP_HI settles within the window even with the units' full sidewall capacitance, which the cell carries as explicit capacitors because the kit's combined models leave it out. A native NMOS with its gate at VDD guards each comparator input from the floating string, and the reference networks carry copies of the guard. When the hold releases, the always-on block takes one preset sample with STROBE and FIRE blocked, so a string discharged by a long power-down has reached its floating level before the first sample that counts.
 
-VDD may go away at any moment, since the node has no battery. The switch's level shifter holds its set state only while the set pull-down carries a keeper current of about 3.3 uA from the reservoir, so when SET dies with VDD the keeper resets the latch from the reservoir side and the shot ends within about a microsecond. The divider's shifter (escli_sample_shifter) has no keeper, because its current through every 2.3 us sampling window would cost about 660 nW. Its string stops drawing a DC current as the bottom switch opens with VDD, but the top switch stays on and the string then charges to the reservoir, which leaves the native guards over their rating (both stand in `signoff/pending`). A self-biased power-on reset, ORed with PD, sets the hold chain while VDD is under about 1.35 to 1.43 V, so a macro that powers up with PD low starts in reset and releases as after PD's fall.
+VDD may go away at any moment, since the node has no battery. The switch's level shifter holds its set state only while the set pull-down carries a keeper current of about 3.3 uA from the reservoir, so when SET dies with VDD the keeper resets the latch from the reservoir side and the shot ends within about a microsecond. The divider's shifter (escli_sample_shifter) has no keeper, because its current through every 2.3 us sampling window would cost about 660 nW. Its string stops drawing a DC current as the bottom switch opens with VDD, but the top switch stays on and the string then charges to the reservoir, which leaves the native guards over their rating (both stand in `signoff/pending`). A self-biased power-on reset, ORed with PD, sets the hold chain while VDD is under its release level, 1.38 to 1.42 V at three sigma of mismatch over the three process corners from 0 to 70 C, so a macro that powers up with PD low starts in reset and releases as after PD's fall. It sets the chain again once VDD falls under about 1.3 V, above the 1.25 V down to which the timers and comparators keep their on-time, delay and decision rows.
 
 ## Ports
 
@@ -76,7 +76,7 @@ The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the
 
 The idle power splits into 62.2 nW of static draw from the reservoir, 24.3 nW from VDD, and 14.0 pJ from the reservoir and 2.96 pJ from VDD per sample (idle bench, tt). Every one of the 90 mismatch samples of the thresholds bench gave both thresholds; the three-sigma figures are the mean and three standard deviations of 30 samples at each corner. A mismatch sample searches 8.5625 to 9.2625 V and 5.7 to 6.3 V in four trials each, on the nominal run's grid and at its resolution (43.75 mV upper, 37.5 mV lower), and stops with an error if a threshold falls outside; the nominal runs keep the wider five-trial searches. TAP_HI and TAP_LO are 100.10 to 100.55% of their final value at the strobe (thresholds bench, three corners).
 
-The rows of the project's own, one or more for each design-review finding, are in `doc/design_review.rst`. Five of them are not met and stand in `signoff/pending`: the charge into VFL per shot (1.88 pC at slow against 1.3), the divider shifter's energy per flip (4.22 pJ at slow against 2), the rail's droop over twenty shots at slow (337 mV against 300), and two rows of the brown-out bench: after VDD falls with SAMPLE high the string charges to the reservoir through its top switch for 8.7 to 12.5 us (against 10), and the divider's native tap guards then see 7.7 to 8.1 V (against 5.5). The other brown-out rows are met at every corner: a shot that loses VDD in its middle conducts 0.66 to 1.04 us longer at a peak of 1.10 to 1.37 mA, with VFL at 3.87 V or more. So is the power-up with PD low. VDD starts at 0.9 V with the flops set to fire and rises at the slope of a 100 us ramp from 0 V. No charge crosses LX with the reservoir at 5.5 V (0.3 pC at most), and at 10 V the first shot comes 2.61 (tt) to 3.00 cycles (slow) after the reset's release, which lies at 1.35 (slow) to 1.43 V. At slow the reset's output falls to half of VDD about 60 us after VDD has settled.
+The rows of the project's own, one or more for each design-review finding, are in `doc/design_review.rst`. Five of them are not met and stand in `signoff/pending`: the charge into VFL per shot (1.88 pC at slow against 1.3), the divider shifter's energy per flip (4.22 pJ at slow against 2), the rail's droop over twenty shots at slow (337 mV against 300), and two rows of the brown-out bench: after VDD falls with SAMPLE high the string charges to the reservoir through its top switch for 8.7 to 12.5 us (against 10), and the divider's native tap guards then see 7.7 to 8.1 V (against 5.5). The other brown-out rows are met at every corner: a shot that loses VDD in its middle conducts 0.66 to 1.04 us longer at a peak of 1.10 to 1.37 mA, with VFL at 3.87 V or more. So is the power-up with PD low. VDD starts at 0.9 V with the flops set to fire and rises at the slope of a 100 us ramp from 0 V. No charge crosses LX with the reservoir at 5.5 V (0.3 pC at most), and at 10 V the first shot comes 2.78 (tt) to 2.90 cycles (fast) after the reset's release. The por bench holds the reset alone at every corner at 0 and 70 C with 30 mismatch samples each: it releases at 1.38 to 1.42 V at three sigma with VDD swept up at DC, re-asserts at 1.28 V or more at three sigma with VDD falling at 3 mV/ms, and with VDD rising from 0 V to 1.62 V in 1 ms it releases 46 us after VDD settles at the latest (slow, 0 C).
 
 Four planted faults, each a patch that `signoff run` applies to a copy, must fail a named row. The CI run above caught all four.
 

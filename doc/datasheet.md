@@ -100,15 +100,17 @@ Every transistor figure below comes from the sign-off run of one `.ci/run` in a 
 | Conduction after VDD falls in a shot | VDD and IBIAS falling in 1 us | 0.66 (slow) | 0.87 | 1.04 (fast) | us | brownout | extracted core |
 | Peak current after VDD falls in a shot | as above | 1.10 (slow) | 1.20 | 1.37 (fast) | mA | brownout | extracted core |
 | Divider current above 20 nA after VDD falls with SAMPLE high | as above | 8.7 (fast) | 10.3 | 12.5 (slow) | us | brownout | extracted core |
-| Power-on reset release | slow rise of VDD | 1.35 (slow) | 1.43 | 1.43 (fast) | V | por | schematic |
-| Power-on reset draw | 1.98 V | 0.03 (slow) | 0.24 | 3.23 (fast) | nA | por | schematic |
-| First shot after power-up | reservoir at 10 V, from the reset's release | 2.61 (tt) | 2.61 | 3.00 (slow) | cycles | power_up | extracted core |
+| Power-on reset release | VDD swept up at DC, three sigma, every corner at 0 and 70 C | 1.38 | 1.40 | 1.42 | V | por, 180 samples | schematic |
+| Power-on reset re-assert | VDD falling at 3 mV/ms, three sigma, as above | 1.28 | 1.32 | | V | por, 180 samples | schematic |
+| Power-on reset release after VDD settles | VDD rising from 0 V to 1.62 V in 1 ms, as above | | | 46 (slow, 0 C) | us | por, 180 samples | schematic |
+| Power-on reset draw | 1.98 V | 0.05 (slow) | 0.34 | 5.02 (fast) | nA | por | schematic |
+| First shot after power-up | reservoir at 10 V, from the reset's release | 2.78 (tt) | 2.78 | 2.90 (fast) | cycles | power_up | extracted core |
 
 ## Supply loss and power-up
 
 VDD may go away at any time, since the node has no battery. The switch's level shifter keeps its set state only while its SET pull-down carries a keeper current of about 3.3 uA from the reservoir, which costs about 120 pJ a shot and nothing at idle. When SET dies with VDD, the keeper lifts its node to the reservoir, cuts the latch's pull-up and pulls the latch back, so the shot ends about a microsecond later whatever the on-time ramps do. The divider's shifter has no keeper, because 3.3 uA through every 2.3 us window would cost about 660 nW. Its string stops drawing a DC current as the bottom switch, gated by the VDD-level SAMPLE, opens with VDD. The top switch stays on, though, so the string charges to the reservoir for up to 12.5 us and its native tap guards are left with up to 8.1 V across them, past their 5.5 V rating. Both figures stand in `signoff/pending`.
 
-A self-biased power-on reset is ORed with PD into the hold chain, the header and the bias. It holds the macro in power-down while VDD is under its release level (1.35 V at slow, 1.43 V at tt and fast) and releases as PD's fall does. The power_up bench starts VDD at 0.9 V with PD low and the flops set to fire, and raises VDD and IBIAS at the slope of a 100 us ramp from 0 V. With the reservoir at 5.5 V and the rail collapsed no charge crosses LX (0.3 pC at most), and with the reservoir at 10 V and the rail good the first shot comes 2.61 (tt) to 3.00 cycles (slow) after the reset's release, after a decision. In such a ramp the reset's output lags VDD and releases only once VDD has reached its final level, at slow about 60 us after it. A rail that has collapsed while VDD was away needs about 2 ms to hand over to its follower after VDD returns, which the power_up bench does not run.
+A self-biased power-on reset is ORed with PD into the hold chain, the header and the bias. Its pull-up halves VDD across a PMOS diode and competes with the mirrored current of a stack of five thick-oxide diodes, which body effect keeps nearly flat in VDD and which rises with temperature about as fast as the PMOS's Vsg falls. The reset therefore releases at 1.39 to 1.41 V over the corners from 0 to 70 C, and at 1.38 to 1.42 V at three sigma of mismatch, and then releases the chain as PD's fall does. Once released, it drops part of its pull-down, so it re-asserts 80 to 95 mV lower, at 1.28 V or more. The timers and comparators keep their on-time, maximum on-time, ramp delay and decision-order rows down to 1.25 V at every corner at 0 and 70 C (timers and comparator benches), but the sample window shortens there to 1.89 us at fast and 1.97 us at tt, under the 2.0 us that its row holds at the corners. The reset draws 5.0 nA at fast and 1.98 V. The power_up bench starts VDD at 0.9 V with PD low and the flops set to fire, and raises VDD and IBIAS at the slope of a 100 us ramp from 0 V. With the reservoir at 5.5 V and the rail collapsed no charge crosses LX (0.3 pC at most), and with the reservoir at 10 V and the rail good the first shot comes 2.78 (tt) to 2.90 cycles (fast) after the reset's release, after a decision. In a 100 us rise from 0 V the reset's output stays at least 0.2 V above half of VDD until it releases, at slow 70 us after VDD settles (por bench). A rail that has collapsed while VDD was away needs about 2 ms to hand over to its follower after VDD returns, which the power_up bench does not run.
 
 ## Harvesting over one second
 
@@ -190,4 +192,4 @@ The macro's own sequencer netlist comes from the project's Yosys script (`make l
 
 ## Limitations
 
-Five rows of the project's own are not met on the extracted core and stand in `signoff/pending`: the charge into VFL per shot (1.88 pC at slow against 1.3), the divider shifter's energy per flip (4.22 pJ at slow against 2), the rail's droop over twenty shots at slow (337 mV against 300), and the divider's conduction (up to 12.5 us against 10) and tap guard stress (up to 8.1 V against 5.5) after VDD falls with SAMPLE high. The specification's rows that rest on them (idle power, efficiency and the episode's end) are met. The rail's start-up sink is shared with the boost units, so a rail that collapses during an episode recovers through the 40 nA boost alone. The reset's release level has not been checked against the lowest VDD at which the timers still work. An active zero-threshold freewheel and a cold start-up circuit are not part of this macro.
+Five rows of the project's own are not met on the extracted core and stand in `signoff/pending`: the charge into VFL per shot (1.88 pC at slow against 1.3), the divider shifter's energy per flip (4.22 pJ at slow against 2), the rail's droop over twenty shots at slow (337 mV against 300), and the divider's conduction (up to 12.5 us against 10) and tap guard stress (up to 8.1 V against 5.5) after VDD falls with SAMPLE high. The specification's rows that rest on them (idle power, efficiency and the episode's end) are met. The rail's start-up sink is shared with the boost units, so a rail that collapses during an episode recovers through the 40 nA boost alone. An active zero-threshold freewheel and a cold start-up circuit are not part of this macro.

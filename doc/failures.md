@@ -178,6 +178,18 @@ A thick NMOS at half of VDD passes nanoamps while a mirrored PMOS-diode stack ca
 ### The reset dropped at slow with a thin output inverter
 SENSE rests near 0.4 VDD at slow, so RESET was low from 0.6 to 1.2 V. A thick-oxide l=1 inverter fixed it, and l=2 moved the slow release to 1.68 V, above 1.62 V (scratch DC sweep, slow).
 
+### The reset stayed held at ff and 0 C
+The reset compared a thin PMOS, one diode under VDD with its gate at half of VDD, against a thick NMOS at a quarter of VDD. Both currents then grew with VDD at nearly the same rate, so the release level was a small difference of slopes that small devices spread by 66 mV per sigma and cold moved up: 1.40 to 1.80 V at three sigma at ff and 0 C, and 21 of 30 samples not released 1 ms after VDD reached 1.62 V (por bench, ff and 0 C, 30 samples). The pull-up now halves VDD across a PMOS diode against the mirrored current of a body-limited thick diode stack, which is nearly flat in VDD and rises with temperature as fast as the PMOS's Vsg falls, so the release sits at 1.38 to 1.42 V at three sigma at every crossing (por bench, three corners at 0 and 70 C, 30 samples each).
+
+### A 5 mV DC sweep hid the slow corner's release at 1.68 V
+With its hysteresis the old reset had two DC states from 1.35 to 1.68 V at ss and 0 C, and a 5 mV sweep jumped to the released one at 1.345 V while 1 and 2 mV sweeps stayed held to 1.68 V (scratch DC sweeps of the old cell, ss and 0 C). The new cell gives the same release at 1, 2 and 20 mV steps.
+
+### A four-diode reference ran on gmin at ss and 0 C
+With four thick diodes of w=16 the reference carried 1 to 5 pA at ss and 0 C, of which ngspice's 1 pA/V gmin at each junction took half along the stack, and the DC sweep found two solutions at 1.3 V (scratch DC sweeps with and without the or2 load). Five diodes of w=64 carry about 2 pA each at the bottom and move the release 16 mV between gmin of 1e-12 and 1e-18, at 5 nA of draw at ff, 70 C and 1.98 V. A strong reference switched off after the release did not help: its keeper either drew tens of nanoamps at 1.98 V or let the reset re-assert only near 0 V.
+
+### The re-assert level read as the release in a DC sweep down
+In ngspice's HSPICE mode, which signoff's start-up file sets, each point of a DC sweep is solved afresh, so a sweep down found the held state wherever it exists and read the re-assert 1 mV under the release (por bench, tt). Plain ngspice followed the released branch to 1.34 V. The bench now reads the re-assert on a 3 mV/ms fall, slow enough for the picoamp nodes at 0 C (1.32 V against 1.34 V at DC, ss and 0 C).
+
 ### The brown-out bench's SAMPLE flop fell by itself
 At chgtol 1e-15 the sequencer's SAMPLE flop dropped as WIN_DONE rose, with no clock, reset or DECIDED, so no decision and no shot came. Its RESET_B stayed at 1.79 V. The same deck at chgtol 1e-16 or reltol 5e-5 fires normally, and the bench now sets chgtol 1e-16 (brownout bench, tt, with signoff's start-up file).
 
