@@ -97,10 +97,10 @@ Every transistor figure below comes from the sign-off run of one `.ci/run` in a 
 | Power-down current from the reservoir | fast, 70 C, 10 V | | | 10.8 | nA | pd, fast | extracted core |
 | Rail gap, idle | 6 and 10 V | 4.01 (fast) | 4.61 | 5.09 (slow) | V | rail | extracted core |
 | Rail gap at 6 V during start-up | pump from 0 V, slow | | | 4.97 | V | rail_startup, slow | extracted core |
-| Conduction after VDD falls in a shot | VDD and IBIAS falling in 1 us | 0.66 (slow) | 0.87 | 1.04 (fast) | us | brownout | extracted core |
-| Peak current after VDD falls in a shot | as above | 1.10 (slow) | 1.20 | 1.37 (fast) | mA | brownout | extracted core |
+| Conduction after VDD falls in a shot | VDD and IBIAS falling in 1 us from 1.7 us into a shot at 9 V | 0.66 (slow) | 0.87 | 1.04 (fast) | us | brownout | extracted core |
+| Peak current after VDD falls in a shot | as above; a later fall ends the shot later, at a higher peak | 1.10 (slow) | 1.20 | 1.37 (fast) | mA | brownout | extracted core |
 | Divider current above 20 nA after VDD falls with SAMPLE high | as above | 8.7 (fast) | 10.3 | 12.5 (slow) | us | brownout | extracted core |
-| Power-on reset release | VDD swept up at DC, three sigma, every corner at 0 and 70 C | 1.38 | 1.40 | 1.42 | V | por, 180 samples | schematic |
+| Power-on reset release | VDD swept up at DC, three sigma, every corner at 0 and 70 C; a rising VDD releases later | 1.38 | 1.40 | 1.42 | V | por, 180 samples | schematic |
 | Power-on reset re-assert | VDD falling at 3 mV/ms, three sigma, as above | 1.28 | 1.32 | | V | por, 180 samples | schematic |
 | Power-on reset release after VDD settles | VDD rising from 0 V to 1.62 V in 1 ms, as above | | | 46 (slow, 0 C) | us | por, 180 samples | schematic |
 | Power-on reset draw | 1.98 V | 0.05 (slow) | 0.34 | 5.02 (fast) | nA | por | schematic |
