@@ -1,21 +1,22 @@
-Escli power-up with PD low, VDD and IBIAS rising in 100 us and the rail collapsed
+Escli power-up with PD low, from 0.9 V with the flops set to fire and from 0 V with the bias from rest
 
 .include $ROOT/cells/escli_top.spice
 .include $ROOT/benches/step_guide.spice
 
-* macro in its application circuit, VDD and IBIAS rising together from VSTART at the slope
-* of a 100 us rise from 0 V
-* The buffer is held by a source, so the charge through LX is a named branch.
+* macro in its application circuit, VDD rising from VSTART after TVDD at the slope of a rise
+* from 0 V in TRISE, and the drivers' supply from VBENCH0 with it
+* IBIAS follows VDD, as from a bias source on the same supply, or with BFIRST flows 10 nA
+* from t = 0. The buffer is held by a source, so the charge through LX is a named branch.
 .subckt power_up_bench VRES CLK_SRC VSTART
-Vvdd vdd_src 0 pwl(0 {vstart} {100u * (1 - vstart / vdd)} {vdd})
+Vvdd vdd_src 0 pwl(0 {vstart} {tvdd + 1p} {vstart} {tvdd + 1p + trise * (1 - vstart / vdd)} {vdd})
 Rvdd vdd_src VDD 1
 Cvdd VDD 0 100p
-Vbench VBENCH 0 {vdd}
+Vbench VBENCH 0 pwl(0 {vbench0} {tvdd + 1p} {vbench0} {tvdd + 1p + trise} {vdd})
 Xclk CLK_SRC 0 0 VBENCH VBENCH CLK sky130_fd_sc_hd__buf_2
 Xpd 0 0 0 VBENCH VBENCH PD sky130_fd_sc_hd__buf_2
 Vref vref_src 0 0.9
 Rref vref_src VREF 10k
-Bbias VBENCH IBIAS i = 10n * v(VDD) / {vdd}
+Bbias VBENCH IBIAS i = (1 - {bfirst}) * 10n * v(VDD) / {vdd} + {bfirst} * 10n * min(1, time / 1u)
 Cibias IBIAS 0 1p
 Clx LX 0 10p
 Lbuck LX lx_r 15m
@@ -27,10 +28,14 @@ Carmed ARMED 0 1p
 .ends power_up_bench
 
 Vclk clk_src 0 pulse(0 {vdd} 20u 5n 5n 50u 100u)
-.param vres0=5.5 vstart=0.9
+.param vres0=5.5 vstart=0.9 tvdd=0 trise=100u vbench0={vdd} bfirst=0
+* reservoir held through 1 kohm, or with RRES open charged by the pump alone
+.param rres=1k ipump=0
 Vres vres_src 0 {vres0}
-Rres vres_src vres 1k
+Rres vres_src vres {rres}
 Cres vres 0 10n
+Ipump 0 vres {ipump}
+.ic v(vres)={vres0}
 Xb vres clk_src vstart power_up_bench
 Xguide 0 step_guide
 
@@ -131,5 +136,44 @@ let t_decision = vecmin(time + 1 * (decided lt 0.5))
 let q = integ(i(v.xb.vil))
 let early_charge_nc = vecmax(abs(q) * (time lt t_decision)) * 1e9
 print first_shot_cycles rail_ok_us early_charge_nc vres_start_v
+delete all
+
+* from 0 V: VDD, the drivers and IBIAS rising together in 10 us with PD low, reservoir at
+* 9 V with the pump alone
+* The rail starts good and the string floats at its sampled level, as a brown-out leaves
+* them, because a collapsed rail opens only 2 to 3 ms after the bias returns and by then
+* NB has settled. The bias lines start from rest. Without bias the follower lifts VFL at
+* fast, so there the first shot's peak also waits for the rail to recover.
+alterparam vres0=9
+alterparam vstart=0
+alterparam gap0=4.5
+alterparam div0=4.38
+alterparam trise=10u
+alterparam vbench0=0
+alterparam rres=1e12
+alterparam ipump=220n
+reset
+tran 100n 500u 0 1u
+let il = i(v.xb.vil)
+let t_on = vecmin(time + 1 * (il lt 0.3m))
+let bias_late_peak_ma = vecmax(il * (time lt (t_on + 20u))) * 1e3
+let fired = (v(xb.xdut.fire) gt 0.9) * (time gt (t_on - 10u)) * (time lt (t_on + 20u))
+let bias_late_fire_us = integ(fired)[length(fired) - 1] * 1e6
+let bias_late_shot_us = t_on * 1e6
+print bias_late_peak_ma bias_late_fire_us bias_late_shot_us
+
+* the same with 10 nA in IBIAS from 990 us before VDD starts to rise, so 1 ms or more before
+* the reset releases
+alterparam bfirst=1
+alterparam tvdd=990u
+reset
+tran 100n 1.5m 0 1u
+let il = i(v.xb.vil)
+let t_on = vecmin(time + 1 * (il lt 0.3m))
+let first_peak_ma = vecmax(il * (time lt (t_on + 20u))) * 1e3
+let fired = (v(xb.xdut.fire) gt 0.9) * (time gt (t_on - 10u)) * (time lt (t_on + 20u))
+let first_fire_us = integ(fired)[length(fired) - 1] * 1e6
+let first_shot_us = (t_on - 990u) * 1e6
+print first_peak_ma first_fire_us first_shot_us
 .endc
 .end

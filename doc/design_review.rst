@@ -16,7 +16,8 @@ The third landing was reviewed by a CI run in a fresh clone, by reading the cell
 layout script, and by runs of one corner each: a brown-out deck on the power path, an RC
 extraction of the power stage, the divider on the kit's own ngspice library, and cases that
 start the macro as a real charge-up would. That round gave DR27 to DR39. Later runs at the
-crossings of the specification's ranges gave R4-1.
+crossings of the specification's ranges and a power-up with the bias from rest gave R4-1
+and R4-2.
 
 .. list-table::
    :header-rows: 1
@@ -330,3 +331,9 @@ crossings of the specification's ranges gave R4-1.
      - serious
      - A pull-up that halves VDD against a body-limited thick diode stack.
      - Rows ``por_release_mismatch`` and ``por_release_at_min_supply``.
+   * - R4-2
+     - With IBIAS rising together with VDD, the first shot peaks at 3.4 to 4.4 mA, because NB
+       charges from rest.
+     - serious
+     - IBIAS must flow 1 ms before the reset releases or PD falls (datasheet).
+     - Row ``power_up_first_peak`` (power_up bench).

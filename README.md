@@ -76,7 +76,7 @@ The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the
 
 The idle power splits into 62.2 nW of static draw from the reservoir, 24.3 nW from VDD, and 14.0 pJ from the reservoir and 2.96 pJ from VDD per sample (idle bench, tt). Every one of the 90 mismatch samples of the thresholds bench gave both thresholds; the three-sigma figures are the mean and three standard deviations of 30 samples at each corner. A mismatch sample searches 8.5625 to 9.2625 V and 5.7 to 6.3 V in four trials each, on the nominal run's grid and at its resolution (43.75 mV upper, 37.5 mV lower), and stops with an error if a threshold falls outside; the nominal runs keep the wider five-trial searches. TAP_HI and TAP_LO are 100.10 to 100.55% of their final value at the strobe (thresholds bench, three corners).
 
-The rows of the project's own, one or more for each design-review finding, are in `doc/design_review.rst`. Five of them are not met and stand in `signoff/pending`: the charge into VFL per shot (1.88 pC at slow against 1.3), the divider shifter's energy per flip (4.22 pJ at slow against 2), the rail's droop over twenty shots at slow (337 mV against 300), and two rows of the brown-out bench: after VDD falls with SAMPLE high the string charges to the reservoir through its top switch for 8.7 to 12.5 us (against 10), and the divider's native tap guards then see 7.7 to 8.1 V (against 5.5). The other brown-out rows are met at every corner: a shot from 9 V whose VDD starts to fall 1.7 us after it began conducts 0.66 to 1.04 us longer, at a peak of 1.10 to 1.37 mA, with VFL at 3.87 V or more. A later fall ends the shot later, at a higher peak. So is the power-up with PD low. VDD starts at 0.9 V with the flops set to fire and rises at the slope of a 100 us ramp from 0 V. No charge crosses LX with the reservoir at 5.5 V (0.3 pC at most), and at 10 V the first shot comes 2.78 (tt) to 2.90 cycles (fast) after the reset's release. The por bench holds the reset alone at every corner at 0 and 70 C with 30 mismatch samples each: it releases at 1.38 to 1.42 V at three sigma with VDD swept up at DC, re-asserts at 1.28 V or more at three sigma with VDD falling at 3 mV/ms, and with VDD rising from 0 V to 1.62 V in 1 ms it releases 46 us after VDD settles at the latest (slow, 0 C).
+The rows of the project's own, one or more for each design-review finding, are in `doc/design_review.rst`. Five of them are not met and stand in `signoff/pending`: the charge into VFL per shot (1.88 pC at slow against 1.3), the divider shifter's energy per flip (4.22 pJ at slow against 2), the rail's droop over twenty shots at slow (337 mV against 300), and two rows of the brown-out bench: after VDD falls with SAMPLE high the string charges to the reservoir through its top switch for 8.7 to 12.5 us (against 10), and the divider's native tap guards then see 7.7 to 8.1 V (against 5.5). The other brown-out rows are met at every corner: a shot from 9 V whose VDD starts to fall 1.7 us after it began conducts 0.66 to 1.04 us longer, at a peak of 1.10 to 1.37 mA, with VFL at 3.87 V or more, and a later fall ends the shot later, at a higher peak. So is the power-up with PD low. VDD starts at 0.9 V with the flops set to fire and rises at the slope of a 100 us ramp from 0 V. No charge crosses LX with the reservoir at 5.5 V (0.3 pC at most), and at 10 V the first shot comes 2.78 (tt) to 2.90 cycles (fast) after the reset's release. The 10 nA at IBIAS must have flowed for 1 ms before the reset releases, or before PD falls, because its gate line needs hundreds of microseconds to charge from rest. Powered up from 0 V with the bias lines from rest and the reservoir at 9 V, the macro then fires a first shot of 1.81 to 2.15 mA, and of 3.38 to 4.40 mA, above the first-shot row, when IBIAS rises together with VDD (power_up bench). The por bench holds the reset alone at every corner at 0 and 70 C with 30 mismatch samples each: it releases at 1.38 to 1.42 V at three sigma with VDD swept up at DC, re-asserts at 1.28 V or more at three sigma with VDD falling at 3 mV/ms, and with VDD rising from 0 V to 1.62 V in 1 ms it releases 46 us after VDD settles at the latest (slow, 0 C).
 
 Four planted faults, each a patch that `signoff run` applies to a copy, must fail a named row. The CI run above caught all four.
 

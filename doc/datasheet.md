@@ -26,7 +26,7 @@ The macro moves energy by multiple energy-shot transfer (Smart power management 
 | LX | inout | -0.8 to 10 V | switch node to the inductor |
 | CLK | input | VDD logic | 10 kHz clock |
 | VREF | input | 0.9 V | reference, no DC load |
-| IBIAS | input | 10 nA into the pin | bias, into a diode-connected NMOS |
+| IBIAS | input | 10 nA into the pin, flowing from 1 ms or more before the reset releases or PD falls | bias, into a diode-connected NMOS |
 | PD | input | VDD logic | power-down, active high |
 | ARMED | output | VDD logic | high during an episode |
 
@@ -105,12 +105,14 @@ Every transistor figure below comes from the sign-off run of one `.ci/run` in a 
 | Power-on reset release after VDD settles | VDD rising from 0 V to 1.62 V in 1 ms, as above | | | 46 (slow, 0 C) | us | por, 180 samples | schematic |
 | Power-on reset draw | 1.98 V | 0.05 (slow) | 0.34 | 5.02 (fast) | nA | por | schematic |
 | First shot after power-up | reservoir at 10 V, from the reset's release | 2.78 (tt) | 2.78 | 2.90 (fast) | cycles | power_up | extracted core |
+| First-shot peak after power-up from 0 V | 9 V, IBIAS from 1 ms before the reset's release | 1.81 (fast) | 1.98 | 2.15 (slow) | mA | power_up | extracted core |
+| First-shot peak after power-up from 0 V, outside the IBIAS condition | 9 V, IBIAS rising with VDD | 3.38 (tt) | 3.38 | 4.40 (slow) | mA | power_up | extracted core |
 
 ## Supply loss and power-up
 
 VDD may go away at any time, since the node has no battery. The switch's level shifter keeps its set state only while its SET pull-down carries a keeper current of about 3.3 uA from the reservoir, which costs about 120 pJ a shot and nothing at idle. When SET dies with VDD, the keeper lifts its node to the reservoir, cuts the latch's pull-up and pulls the latch back, so the shot ends about a microsecond later whatever the on-time ramps do. The divider's shifter has no keeper, because 3.3 uA through every 2.3 us window would cost about 660 nW. Its string stops drawing a DC current as the bottom switch, gated by the VDD-level SAMPLE, opens with VDD. The top switch stays on, though, so the string charges to the reservoir for up to 12.5 us and its native tap guards are left with up to 8.1 V across them, past their 5.5 V rating. Both figures stand in `signoff/pending`.
 
-A self-biased power-on reset is ORed with PD into the hold chain, the header and the bias. Its pull-up halves VDD across a PMOS diode and competes with the mirrored current of a stack of five thick-oxide diodes, which body effect keeps nearly flat in VDD and which rises with temperature about as fast as the PMOS's Vsg falls. The reset therefore releases at 1.39 to 1.41 V over the corners from 0 to 70 C, and at 1.38 to 1.42 V at three sigma of mismatch, and then releases the chain as PD's fall does. Once released, it drops part of its pull-down, so it re-asserts 80 to 95 mV lower, at 1.28 V or more. The timers and comparators keep their on-time, maximum on-time, ramp delay and decision-order rows down to 1.25 V at every corner at 0 and 70 C (timers and comparator benches), but the sample window shortens there to 1.89 us at fast and 1.97 us at tt, under the 2.0 us that its row holds at the corners. The reset draws 5.0 nA at fast and 1.98 V. The power_up bench starts VDD at 0.9 V with PD low and the flops set to fire, and raises VDD and IBIAS at the slope of a 100 us ramp from 0 V. With the reservoir at 5.5 V and the rail collapsed no charge crosses LX (0.3 pC at most), and with the reservoir at 10 V and the rail good the first shot comes 2.78 (tt) to 2.90 cycles (fast) after the reset's release, after a decision. In a 100 us rise from 0 V the reset's output stays at least 0.2 V above half of VDD until it releases, at slow 70 us after VDD settles (por bench). A rail that has collapsed while VDD was away needs about 2 ms to hand over to its follower after VDD returns, which the power_up bench does not run.
+A self-biased power-on reset is ORed with PD into the hold chain, the header and the bias. Its pull-up halves VDD across a PMOS diode and competes with the mirrored current of a stack of five thick-oxide diodes, which body effect keeps nearly flat in VDD and which rises with temperature about as fast as the PMOS's Vsg falls. The reset therefore releases at 1.39 to 1.41 V over the corners from 0 to 70 C, and at 1.38 to 1.42 V at three sigma of mismatch, and then releases the chain as PD's fall does. Once released, it drops part of its pull-down, so it re-asserts 80 to 95 mV lower, at 1.28 V or more. The timers and comparators keep their on-time, maximum on-time, ramp delay and decision-order rows down to 1.25 V at every corner at 0 and 70 C (timers and comparator benches), but the sample window shortens there to 1.89 us at fast and 1.97 us at tt, under the 2.0 us that its row holds at the corners. The reset draws 5.0 nA at fast and 1.98 V. The power_up bench starts VDD at 0.9 V with PD low and the flops set to fire, and raises VDD and IBIAS at the slope of a 100 us ramp from 0 V. With the reservoir at 5.5 V and the rail collapsed no charge crosses LX (0.3 pC at most), and with the reservoir at 10 V and the rail good the first shot comes 2.78 (tt) to 2.90 cycles (fast) after the reset's release, after a decision. In a 100 us rise from 0 V the reset's output stays at least 0.2 V above half of VDD until it releases, at slow 70 us after VDD settles (por bench). NB, the gate line of every mirror, takes hundreds of microseconds to charge from rest on the 10 nA, and the on-time ramps, the maximum on-time's PB2 line and the kick that starts PB all hang on it. The 10 nA must therefore have flowed for 1 ms before the reset releases with PD low, or before PD falls; a wake from power-down meets this whenever IBIAS flows through the power-down. The power_up bench also powers up from 0 V with PD low, the reservoir at 9 V, the rail and the string as a brown-out leaves them and the bias lines from rest. With IBIAS flowing from 1 ms before the release, the first shot peaks at 1.81 (fast) to 2.15 mA (slow), as a wake's does. With IBIAS rising together with VDD in 10 us, outside that condition, FIRE stays high 7.7 to 10.8 us and the first shot peaks at 3.38 (tt) to 4.40 mA (slow), above the first-shot row. The PD path was not run. A rail that has collapsed while VDD was away needs about 2 ms to hand over to its follower after VDD returns, which the power_up bench does not run.
 
 ## Harvesting over one second
 

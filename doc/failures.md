@@ -190,6 +190,9 @@ With four thick diodes of w=16 the reference carried 1 to 5 pA at ss and 0 C, of
 ### The re-assert level read as the release in a DC sweep down
 In ngspice's HSPICE mode, which signoff's start-up file sets, each point of a DC sweep is solved afresh, so a sweep down found the held state wherever it exists and read the re-assert 1 mV under the release (por bench, tt). Plain ngspice followed the released branch to 1.34 V. The bench now reads the re-assert on a 3 mV/ms fall, slow enough for the picoamp nodes at 0 C (1.32 V against 1.34 V at DC, ss and 0 C).
 
+### A first shot after the bias returned with VDD peaked at 4.4 mA
+NB, the 10 nA gate line of every mirror, reached 0.21 V 0.1 ms after the 10 nA started from rest, 0.45 V after 0.4 ms and 0.46 V after 0.7 ms (scratch copies of the power_up bench, tt). With IBIAS rising together with VDD from 0 V, the first sample came long before that, FIRE stayed high 7.7 to 10.8 us and the first shot peaked at 3.38 (tt) to 4.40 mA (slow) (power_up bench from 0 V, three corners). No circuit changed. The datasheet now asks for the 10 nA from 1 ms before the reset releases or PD falls, which gives 1.81 to 2.15 mA. With 0.5 ms the peak at fast was 1.60 mA, because the rail, lifted by its follower while the bias was away, had not recovered yet (power_up bench, fast).
+
 ### The brown-out bench's SAMPLE flop fell by itself
 At chgtol 1e-15 the sequencer's SAMPLE flop dropped as WIN_DONE rose, with no clock, reset or DECIDED, so no decision and no shot came. Its RESET_B stayed at 1.79 V. The same deck at chgtol 1e-16 or reltol 5e-5 fires normally, and the bench now sets chgtol 1e-16 (brownout bench, tt, with signoff's start-up file).
 
