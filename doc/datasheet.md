@@ -12,7 +12,7 @@ The macro moves energy by multiple energy-shot transfer (Smart power management 
 - Controller idle power 256.6 nW at 8.5 V, of which 202.6 nW come from the reservoir.
 - Episode efficiency of 78.2 to 80.9% over the corners, with the controller's energy included.
 - A floating rail with one stable state, which starts by itself as the reservoir charges from 0 V.
-- Power-down leakage of 6.5 nA from VDD and 10.8 nA from the reservoir at fast and 70 C.
+- Power-down leakage of 8.2 nA from VDD and 10.8 nA from the reservoir at fast and 70 C.
 - A shot that loses VDD ends about a microsecond later, and a power-on reset holds the macro while VDD is under about 1.4 V.
 - Power stage, both level shifters and floating rail drawn and extracted. The sequencer is synthesised SystemVerilog in sky130_fd_sc_hd cells, behind a header that is off in power-down.
 
@@ -65,7 +65,7 @@ After PD falls, the always-on hold keeps every enable low and the sequencer in r
 
 ## Electrical characteristics
 
-Every transistor figure below comes from the sign-off run of one `.ci/run` in a fresh clone on 2026-12-21 (commit 9dea1b7), at the tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C) corners. That run ended SIGNOFF OPEN, with every failing item on the pending list. Benches that hold the power stage, the level shifters or the rail simulate those cells on their extracted netlists (wiring capacitance only), so every whole-macro figure is marked "extracted core". The divider and its reference networks carry the resistor units' sidewall capacitance in every run. Three sigma is the mean and three standard deviations of 30 mismatch samples at each corner.
+Every transistor figure below comes from the sign-off run of one `.ci/run` in a fresh clone on 2026-12-21 (commit 9dea1b7), at the tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C) corners. That run ended SIGNOFF OPEN, with every failing item on the pending list. The power-down current from VDD alone comes from `signoff sim` of the pd bench at fast on commit 2b0d2d2 (2026-12-22), with the drawn cells extracted as in that run. Benches that hold the power stage, the level shifters or the rail simulate those cells on their extracted netlists (wiring capacitance only), so every whole-macro figure is marked "extracted core". The divider and its reference networks carry the resistor units' sidewall capacitance in every run. Three sigma is the mean and three standard deviations of 30 mismatch samples at each corner.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Run | Source |
 |---|---|---|---|---|---|---|---|
@@ -93,7 +93,7 @@ Every transistor figure below comes from the sign-off run of one `.ci/run` in a 
 | Wake delay | PD release to first shot, reservoir at 10 V | 3.01 | 3.01 | 3.02 | cycles | wake | extracted core |
 | Largest g5v0d10v5 gate-source voltage | wake and first shots at 10 V | | 4.83 | 5.18 (slow) | V | wake | extracted core |
 | Largest g5v0d10v5 drain-source voltage | as above | | 10.07 | 10.07 (tt) | V | wake | extracted core |
-| Power-down current from VDD | fast, 70 C | | | 6.5 | nA | pd, fast | extracted core |
+| Power-down current from VDD | fast, 70 C | | | 8.2 | nA | pd, fast | extracted core |
 | Power-down current from the reservoir | fast, 70 C, 10 V | | | 10.8 | nA | pd, fast | extracted core |
 | Rail gap, idle | 6 and 10 V | 4.01 (fast) | 4.61 | 5.09 (slow) | V | rail | extracted core |
 | Rail gap at 6 V during start-up | pump from 0 V, slow | | | 4.97 | V | rail_startup, slow | extracted core |
