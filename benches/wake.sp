@@ -17,6 +17,12 @@ Xb vres vbuf clk_src pd_src armed macro_bench
 
 .ic v(vres)=10 v(vbuf)=1.6
 
+* At the project's xmu of 0.45 the run at slow crept in 30 fs steps from the first FIRE edge
+* at 322.5 us, with the body nodes of the kit cells driving ARMED and of the lower latch
+* ringing point by point, and did not end within an hour. xmu 0.4 damps that ringing about
+* twice as fast per step, and the run ends in about 2.3 CPU-min.
+.options xmu=0.4
+
 * divider string discharged, as after a cold start
 * A string held through a long power-down may have leaked anywhere, and a cold one sits at 0 V,
 * the start furthest from its level. The preset sample after HOLD clears must bring it to its

@@ -193,7 +193,8 @@ and R4-2.
      - minor
      - KLU for every transient but the thresholds bench's, where KLU overflowed the divider
        model in some mismatch samples; the step guide kept. The trapezoidal rule is damped
-       by ``xmu=0.45``, since undamped steps stalled the wake bench at slow (see the design
+       by ``xmu=0.45``, since undamped steps stalled the wake bench at slow, and the wake
+       bench damps it by ``xmu=0.4``, since it stalled again at 0.45 (see the design
        failures).
      - ``.ci/run`` prints its wall time; signoff's report gives each bench's CPU time. The
        last CI run took 214 CPU-min and 30 minutes, still over the budget, which stands

@@ -165,7 +165,7 @@ While designing, run one bench at one corner: `signoff sim signoff/escli.toml BE
 
 ## Simulation notes
 
-Every transient runs at reltol 1e-4 and chgtol 1e-15 with the sparse solver KLU and the trapezoidal rule damped by xmu=0.45 (the power stage and rail block benches integrate by gear). The whole-macro benches include `benches/step_guide.spice`, which bounds the time step to 10 ns in the windows where the macro acts, the whole shot among them. The episode bench has its own guide, `benches/episode_guide.spice`, with 10 ns corners over the decision, 20 ns at the on-time's end and 100 ns through the on-time and at the clock edges. Both are written by `tools/step_guide.py`. At the default charge tolerance the kit's flip-flops jumped to their other state within one step, undamped steps rang on their internal nodes until the wake bench stalled at slow, and without a guide a long step inside the on-time dropped FIRE early; `doc/failures.md` has the details. Two benches set their own tolerance: the brown-out bench runs at chgtol 1e-16, where the SAMPLE flop holds, and the thresholds bench, which holds no flip-flop, at 1e-14 with the Sparse solver, because KLU overflowed a divider node in some mismatch samples. Only the power_up bench sets VFL by `.ic`, for its collapsed and its good rail, and it stops if its reservoir does not start at its level; every other whole-macro bench prints the rail gap that its operating point found. The comparator output latches start reading below, their power-up state.
+Every transient runs at reltol 1e-4 and chgtol 1e-15 with the sparse solver KLU and the trapezoidal rule damped by xmu=0.45 (the power stage and rail block benches integrate by gear). The whole-macro benches include `benches/step_guide.spice`, which bounds the time step to 10 ns in the windows where the macro acts, the whole shot among them. The episode bench has its own guide, `benches/episode_guide.spice`, with 10 ns corners over the decision, 20 ns at the on-time's end and 100 ns through the on-time and at the clock edges. Both are written by `tools/step_guide.py`. At the default charge tolerance the kit's flip-flops jumped to their other state within one step, undamped steps rang on their internal nodes until the wake bench stalled at slow, and without a guide a long step inside the on-time dropped FIRE early; `doc/failures.md` has the details. Two benches set their own tolerance: the brown-out bench runs at chgtol 1e-16, where the SAMPLE flop holds, and the thresholds bench, which holds no flip-flop, at 1e-14 with the Sparse solver, because KLU overflowed a divider node in some mismatch samples. The wake bench damps the rule more, at xmu=0.4, because at 0.45 its run at slow crept in femtosecond steps from the first FIRE edge. Only the power_up bench sets VFL by `.ic`, for its collapsed and its good rail, and it stops if its reservoir does not start at its level; every other whole-macro bench prints the rail gap that its operating point found. The comparator output latches start reading below, their power-up state.
 
 ## Open items
 

@@ -113,6 +113,9 @@ With the larger bias units the on-time at fast ends at 3.87 us, and the FIRE flo
 ### Wake bench at slow stalled on the first FIRE edge
 In CI the wake bench at slow passed its 30-minute limit, and under `signoff sim` here it ran 42 CPU-minutes without ending, while a copy of the same deck run by hand finished in 4.4 minutes. The difference was the start-up file that signoff writes, whose `ngbehavior=hsa` moves the solver just enough that the run reaches the first FIRE edge at 322.476 us in another state. The stalled run stops there. In a run that passes, the internal nodes of two sequencer flops, which have femtofarads and no wiring, change direction 30 to 40 times in the 50 ns around that edge, the mark of trapezoidal ringing. With `xmu=0.45`, which damps the rule a little, the same deck under the same start-up file runs in 5.2 minutes with the same figures (peak 2.4385 mA, release on edge 4), and the episode takes 21 to 25 CPU-minutes a corner instead of about 33. Gear integration also passed the edge but took 26 minutes at slow and more at tt and fast (wake at slow by hand with signoff's start-up file; episode at each corner through `signoff sim`).
 
+### Wake bench at slow stalled again at xmu 0.45
+After the power-on reset was replaced, the CI run's wake bench at slow passed its hour, and `signoff sim` of the same deck at slow ran 9.5 CPU-minutes without ending. A copy run by hand with signoff's start-up file reached the first FIRE edge at 322.498 us and then advanced in steps of 17 to 67 fs, with the internal body nodes of the kit cells in the ARMED buffer and of the lower comparator's latch changing direction at almost every point, tens of microvolts apart: the trapezoidal ringing of the earlier stall. At xmu 0.45 the rule damps such a mode by about a fifth a step. The wake deck now sets xmu 0.4, which damps it by about a third, and runs at slow in 2.3 CPU-minutes (x0.4 and x0.35 copies by hand, then `signoff sim` of the wake bench at the three corners). At tt the largest drain-source voltage reads 10.02 V instead of 10.07: the 10.07 V was the sampling shifter's node overshooting the reservoir by 70 mV after one 17 ns step at 272.24 us (CI run of b69caeb), and with the stronger damping that node stays within 20 mV of it.
+
 ## Whole macro
 
 ### Rail collapsed to a 1.2 V gap in the episode
