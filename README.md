@@ -49,7 +49,7 @@ VDD may go away at any moment, since the node has no battery. The switch's level
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the corners and three sigma, the real-number model's second of harvesting, the sequencer's flow and the plots, each figure with the run that made it. The table below holds the specification's rows. Every figure comes from one `.ci/run` in a fresh clone on 2026-12-21 (commit 9dea1b7), at the tt, slow and fast corners, with the bench named beside each row. That run ended SIGNOFF OPEN on the macro configuration, with every failing item on the pending list, and SIGNOFF PASS on the core configuration. The power-down current from VDD alone comes from `signoff sim` of the pd bench at fast on commit 2b0d2d2 (2026-12-22), with the drawn cells extracted as in that run. Benches that hold the power stage, the level shifters or the rail simulate those cells on their extracted netlists with wiring capacitance only, so the peak and efficiency rows see the switch without its wiring resistance, and every other block on its schematic. The divider and its reference networks carry the resistor units' sidewall capacitance as explicit capacitors in every run, so the thresholds include it. The worst corner is shown. `signoff/pending` lists every row not met.
+The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the corners and three sigma, the real-number model's second of harvesting, the sequencer's flow and the plots, each figure with the run that made it. The table below holds the specification's rows. Every figure comes from one `.ci/run` in a fresh clone on 2026-12-21 (commit 9dea1b7), at the tt, slow and fast corners, with the bench named beside each row. That run ended SIGNOFF OPEN on the macro configuration, with every failing item on the pending list, and SIGNOFF PASS on the core configuration. The power-down current from VDD comes from `signoff sim` of the pd bench at fast on commit 2b0d2d2 and the wake rows from `signoff sim` of the wake bench at the three corners on commit 229ca36 (both 2026-12-22), with the drawn cells extracted as in that run. Benches that hold the power stage, the level shifters or the rail simulate those cells on their extracted netlists with wiring capacitance only, so the peak and efficiency rows see the switch without its wiring resistance, and every other block on its schematic. The divider and its reference networks carry the resistor units' sidewall capacitance as explicit capacitors in every run, so the thresholds include it. The worst corner is shown. `signoff/pending` lists every row not met.
 
 | Row | Limit | Bench | Source | Figure | Margin | Met |
 |---|---|---|---|---|---|---|
@@ -64,8 +64,8 @@ The datasheet, `doc/datasheet.md`, gives the electrical characteristics over the
 | Upper threshold | 8.55 to 9.45 V | thresholds | extracted core | 8.85 (slow) to 8.89 V (tt and fast) | 0.30 V | yes |
 | Lower threshold | 5.7 to 6.3 V | thresholds | extracted core | 5.98 (tt and slow) to 6.02 V (fast) | 0.28 V | yes |
 | Thresholds at three sigma of mismatch | as above | thresholds, 30 samples at each corner | extracted core | upper 8.68 (slow) to 9.14 V (fast), lower 5.84 to 6.16 V (both fast) | 0.13 V | yes |
-| Wake delay from PD release | at most 4 cycles | wake | extracted core | 3.01 to 3.02 | 0.98 cycles | yes |
-| Largest g5v0d10v5 gate-source voltage | at most 5.5 V | wake | extracted core | 5.18 V (slow), 4.83 at tt, 4.29 at fast | 0.32 V | yes |
+| Wake delay from PD release | at most 4 cycles | wake | extracted core | 3.01 | 0.99 cycles | yes |
+| Largest g5v0d10v5 gate-source voltage | at most 5.5 V | wake | extracted core | 5.18 V (slow), 4.82 at tt, 4.29 at fast | 0.32 V | yes |
 | Switch current in power-down | at most 1 uA | pd | extracted core | 0.5 nA (fast) | 0.999 uA | yes |
 | Power-down current from VDD, fast, 70 C | at most 20 nA | pd, fast | extracted core | 8.2 nA | 11.8 nA | yes |
 | Power-down current from the reservoir, fast, 70 C | at most 20 nA | pd, fast | extracted core | 10.8 nA | 9.2 nA | yes |

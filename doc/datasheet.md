@@ -65,7 +65,7 @@ After PD falls, the always-on hold keeps every enable low and the sequencer in r
 
 ## Electrical characteristics
 
-Every transistor figure below comes from the sign-off run of one `.ci/run` in a fresh clone on 2026-12-21 (commit 9dea1b7), at the tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C) corners. That run ended SIGNOFF OPEN, with every failing item on the pending list. The power-down current from VDD alone comes from `signoff sim` of the pd bench at fast on commit 2b0d2d2 (2026-12-22), with the drawn cells extracted as in that run. Benches that hold the power stage, the level shifters or the rail simulate those cells on their extracted netlists (wiring capacitance only), so every whole-macro figure is marked "extracted core". The divider and its reference networks carry the resistor units' sidewall capacitance in every run. Three sigma is the mean and three standard deviations of 30 mismatch samples at each corner.
+Every transistor figure below comes from the sign-off run of one `.ci/run` in a fresh clone on 2026-12-21 (commit 9dea1b7), at the tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C) corners. That run ended SIGNOFF OPEN, with every failing item on the pending list. The power-down current from VDD comes from `signoff sim` of the pd bench at fast on commit 2b0d2d2 and the wake rows from `signoff sim` of the wake bench at the three corners on commit 229ca36 (both 2026-12-22), with the drawn cells extracted as in that run. Benches that hold the power stage, the level shifters or the rail simulate those cells on their extracted netlists (wiring capacitance only), so every whole-macro figure is marked "extracted core". The divider and its reference networks carry the resistor units' sidewall capacitance in every run. Three sigma is the mean and three standard deviations of 30 mismatch samples at each corner.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Run | Source |
 |---|---|---|---|---|---|---|---|
@@ -90,9 +90,9 @@ Every transistor figure below comes from the sign-off run of one `.ci/run` in a 
 | Peak current with TON_DONE stuck | slow | | | 2.80 | mA | shot_stuck, slow | extracted core |
 | Idle power | 8.5 V reservoir | | 256.6 | | nW | idle, tt | extracted core |
 | Idle power from the reservoir | 8.5 V reservoir | | 202.6 | | nW | idle, tt | extracted core |
-| Wake delay | PD release to first shot, reservoir at 10 V | 3.01 | 3.01 | 3.02 | cycles | wake | extracted core |
-| Largest g5v0d10v5 gate-source voltage | wake and first shots at 10 V | | 4.83 | 5.18 (slow) | V | wake | extracted core |
-| Largest g5v0d10v5 drain-source voltage | as above | | 10.07 | 10.07 (tt) | V | wake | extracted core |
+| Wake delay | PD release to first shot, reservoir at 10 V | 3.01 | 3.01 | 3.01 | cycles | wake | extracted core |
+| Largest g5v0d10v5 gate-source voltage | wake and first shots at 10 V | | 4.82 | 5.18 (slow) | V | wake | extracted core |
+| Largest g5v0d10v5 drain-source voltage | as above | | 10.02 | 10.02 (slow) | V | wake | extracted core |
 | Power-down current from VDD | fast, 70 C | | | 8.2 | nA | pd, fast | extracted core |
 | Power-down current from the reservoir | fast, 70 C, 10 V | | | 10.8 | nA | pd, fast | extracted core |
 | Rail gap, idle | 6 and 10 V | 4.01 (fast) | 4.61 | 5.09 (slow) | V | rail | extracted core |
