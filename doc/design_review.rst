@@ -197,7 +197,7 @@ and R4-2.
        bench damps it by ``xmu=0.4``, since it stalled again at 0.45 (see the design
        failures).
      - ``.ci/run`` prints its wall time; signoff's report gives each bench's CPU time. The
-       last CI run took 214 CPU-min and 30 minutes, still over the budget, which stands
+       CI run of 7ab7885 took 130 CPU-min and 21 minutes, still over the budget, which stands
        on the pending list.
    * - DR20
      - A pull-up cannot overpower the gate buffer, which carries 50 uA into VFL at a 1.2 V

@@ -108,21 +108,22 @@ The episode plot is the episode bench at tt of `make episode` in a fresh clone o
 
 ### Run time
 
-The CI run's `make check` took 34 minutes of wall time (2036 s) and 210.9 CPU-min (209.4 user, 1.5 system) on eight cores, which `.ci/run` prints. Its `signoff run signoff/escli.toml` took 1857 s for its rows and 91 s for its faults, and the core configuration under a minute. Summed over their runs the benches took about 207 minutes of wall time:
+The `.ci/run` of commit 7ab7885 in a fresh clone on 2026-12-22 took 21 minutes of wall time (1285 s) for `make check` and 130.2 CPU-min (128.6 user, 1.6 system) on eight cores, which `.ci/run` prints. Its `signoff run signoff/escli.toml` took 1170 s for its rows and 44 s for its faults, and the core configuration under a minute; it ended SIGNOFF OPEN with every failing item on the pending list, and SIGNOFF PASS on the core configuration. Summed over their runs the benches took about 126 minutes of wall time, each run on one thread, read from the times of its run folder's files:
 
 | Bench | Runs | Wall time, minutes |
 |---|---|---|
-| thresholds | 93 | 58.7 |
-| episode | 3 | 49.7 |
-| wake | 3 | 16.1 |
-| rail | 3 | 14.6 |
-| model (with its transistor episode) | 1 | 14.6 |
-| power_up | 3 | 14.0 |
-| timers | 33 | 8.8 |
-| brownout | 3 | 6.7 |
-| every other bench | | 24.6 |
+| power_up | 3 | 26.9 |
+| episode | 3 | 26.8 |
+| thresholds | 93 | 24.6 |
+| model (with its transistor episode) | 1 | 8.2 |
+| wake | 3 | 8.2 |
+| por | 69 | 5.3 |
+| rail | 3 | 5.1 |
+| timers | 39 | 4.7 |
+| brownout | 3 | 3.7 |
+| every other bench | | 12.0 |
 
-A mismatch sample of the thresholds bench costs about 58 CPU-s and a nominal run 72, since its time goes into the latches' and shifter's edges rather than into the step cap. The episode has its own time-step guide, which took about 30% of its points out at every corner with every figure within its resolution, and still costs 14 to 18 CPU-min a corner. The budgets of 120 CPU-min for the whole run and of each bench are not met yet, and `bench_cpu_budgets` in `signoff/pending` keeps the figures.
+A run of the thresholds bench took 16 s on average, under its budget of 20. The episode has its own time-step guide, which took about 30% of its points out at every corner with every figure within its resolution, and still takes 8.5 to 9.4 minutes a corner against 8. The power_up bench runs three cases and takes about 9 minutes a corner, the wake bench 2.6 to 2.8, the rail bench 1.7 to 1.8 and the idle bench 1.8, against 1.5 each. The budgets of 120 CPU-min for the whole run and of these benches are not met yet, and `bench_cpu_budgets` in `signoff/pending` keeps the figures.
 
 ## Set-up
 
@@ -130,7 +131,7 @@ Two commands cover the usual work, from the project's root:
 
 ```
 make episode    # one episode at the typical corner and its plot, about half an hour on one core
-make check      # what CI runs: build, tests and signoff run on both configurations, about 35 minutes on eight cores
+make check      # what CI runs: build, tests and signoff run on both configurations, about 21 minutes on eight cores
 ```
 
 `make episode` writes `doc/episode_tt.png` (reservoir, buffer and inductor current). In a fresh clone of commit 9dea1b7 with an empty HOME it took 33 minutes while a whole CI run shared the machine. `make check` builds the logic, the gm/ID tables, the time-step guides and the layout from source, runs the tests, and runs `signoff run` on every configuration in `signoff/`. Both install the Python packages they import (pytest, matplotlib and gdstk) with pip when they are missing. CI runs `.ci/run`, which checks the tools below, calls `make check` and prints its wall time and CPU time.
